@@ -50,7 +50,8 @@ iinjp 0 injp dc 0 ac 0
 vinjn sumn injn dc 0 ac 0
 vsensn injn ainp dc 0
 iinjn 0 injn dc 0 ac 0
-xamp vdda 0 ainp ainn outp outn vcm vcmi ibias pd phi1 phia phib phic phir whiga_opamp
+xamp vdda 0 ainp ainn outp outn vcm vcmi ibias pd_buf pd_b phi1_buf phi1_b phia_buf phia_dc phib_buf phib_dc phic_buf phic_dc phir_buf whiga_opamp
+xdrv vdda 0 pd phi1 phia phib phic phir pd_buf pd_b phi1_buf phi1_b phia_buf phia_dc phib_buf phib_dc phic_buf phic_dc phir_buf whiga_opdrv
 csump sump 0 10f
 csumn sumn 0 10f
 coutp outp 0 15f

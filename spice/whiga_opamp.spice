@@ -1,4 +1,5 @@
-.subckt whiga_opamp VDDA VSSA INP INN OUTP OUTN VCM VCMI IBIAS PD PHI1 PHIA PHIB PHIC PHIR
+.subckt whiga_opamp VDDA VSSA INP INN OUTP OUTN VCM VCMI IBIAS
++ PD PD_B PHI1 PHI1_B PHIA PHIA_DC PHIB PHIB_DC PHIC PHIC_DC PHIR
 
 * bias reference and mirrors
 XMPB IBIAS IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=14.5 L=1 ad=4.205 as=4.205 pd=29.58 ps=29.58
@@ -184,78 +185,6 @@ XPDAN gan pd VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd
 XPDBN gbn pd VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * 0.42/0.5: as XPDAP
 
-* local drivers
-* Inverters are 0.42/0.15 NMOS with 0.42/0.15 HVT PMOS. Delay stages use L = 0.5
-* with a standard PMOS, because the HVT bin at 0.42/0.5 fails its parameter check at ss.
-XIPD1 pd_b PD VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIPD2 pd_b PD VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* 0.42/0.15 with HVT PMOS: minimum inverter; drivers stay at minimum width with HVT PMOS for their leakage in power-down
-XIPD3 pd pd_b VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIPD4 pd pd_b VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* 0.42/0.15 with HVT PMOS: second inverter, gives pd back its polarity
-
-XI11 phi1_b PHI1 VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XI12 phi1_b PHI1 VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* 0.42/0.15 with HVT PMOS: minimum inverter; phi1 drives only switch gates of a few fF
-XI13 phi1 phi1_b VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XI14 phi1 phi1_b VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* 0.42/0.15 with HVT PMOS: second inverter, phi1 buffered
-
-XIA1 phia_b PHIA VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIA2 phia_b PHIA VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* 0.42/0.15 with HVT PMOS: minimum inverter, phiA buffer
-XIA3 phia phia_b VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIA4 phia phia_b VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* 0.42/0.15 with HVT PMOS: second inverter, phia for the interstage switches
-XIA5 phia_d1 phia VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIA6 phia_d1 phia VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* 0.42/0.5 with standard PMOS: first delay stage (long channel for delay)
-XIA7 phia_d2 phia_d1 VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIA8 phia_d2 phia_d1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* 0.42/0.5 with standard PMOS: second delay stage
-XIA9 phia_dc phia_d2 VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIA10 phia_dc phia_d2 VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* 0.42/0.15 with HVT PMOS: phia_dc, phia inverted and late by the delay stages, for the dummies
-
-XIB1 phib_b PHIB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIB2 phib_b PHIB VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* 0.42/0.15 with HVT PMOS: as XIA2, phiB
-XIB3 phib phib_b VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIB4 phib phib_b VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* 0.42/0.15 with HVT PMOS: as XIA4
-XIB5 phib_d1 phib VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIB6 phib_d1 phib VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* 0.42/0.5 with standard PMOS: as XIA6
-XIB7 phib_d2 phib_d1 VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIB8 phib_d2 phib_d1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* 0.42/0.5 with standard PMOS: as XIA8
-XIB9 phib_dc phib_d2 VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIB10 phib_dc phib_d2 VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* 0.42/0.15 with HVT PMOS: phib_dc, as XIA10
-
-XIC1 phic_b PHIC VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIC2 phic_b PHIC VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* 0.42/0.15 with HVT PMOS: as XIA2, phiC
-XIC3 phic phic_b VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIC4 phic phic_b VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* 0.42/0.15 with HVT PMOS: as XIA4
-XIC5 phic_d1 phic VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIC6 phic_d1 phic VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* 0.42/0.5 with standard PMOS: as XIA6
-XIC7 phic_d2 phic_d1 VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIC8 phic_d2 phic_d1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* 0.42/0.5 with standard PMOS: as XIA8
-XIC9 phic_dc phic_d2 VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIC10 phic_dc phic_d2 VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* 0.42/0.15 with HVT PMOS: phic_dc, as XIA10; it also closes XRCP/XRCN only after XSCP/XSCN have opened
-
-XIR1 phir_b PHIR VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIR2 phir_b PHIR VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* 0.42/0.15 with HVT PMOS: minimum inverter, phiR buffer
-XIR3 phir phir_b VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIR4 phir phir_b VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* 0.42/0.15 with HVT PMOS: second inverter, phir for the reset switch
-
 * wire estimates
 Cw_tail tail VSSA 3f
 Cw_xp xp VSSA 3f
@@ -286,21 +215,11 @@ Cw_pd_b pd_b VSSA 2f
 Cw_phi1 phi1 VSSA 2f
 Cw_phi1_b phi1_b VSSA 2f
 Cw_phia phia VSSA 2f
-Cw_phia_b phia_b VSSA 1f
-Cw_phia_d1 phia_d1 VSSA 1f
-Cw_phia_d2 phia_d2 VSSA 1f
 Cw_phia_dc phia_dc VSSA 1f
 Cw_phib phib VSSA 2f
-Cw_phib_b phib_b VSSA 1f
-Cw_phib_d1 phib_d1 VSSA 1f
-Cw_phib_d2 phib_d2 VSSA 1f
 Cw_phib_dc phib_dc VSSA 1f
 Cw_phic phic VSSA 2f
-Cw_phic_b phic_b VSSA 1f
-Cw_phic_d1 phic_d1 VSSA 1f
-Cw_phic_d2 phic_d2 VSSA 1f
 Cw_phic_dc phic_dc VSSA 1f
 Cw_phir phir VSSA 1f
-Cw_phir_b phir_b VSSA 1f
 
 .ends whiga_opamp
