@@ -64,7 +64,7 @@ xadc vdda 0 vinp vinn vrefp vrefn vcm pd_a sela
 + s2_phi1 s2_phi1e s2_phi2 s2_phia s2_phib s2_phic s2_phir s2_dacp s2_dacn s2_dacz s2_strobe
 + cmp3 cmp2 cmp1 cmp0 whiga_adc
 
-.save v(vdda) i(vvdda) v(vinp) v(vinn) v(s1_phi1e) v(valid)
+.save v(vdda) v(vdda_src) i(vvdda) i(vvrefp) i(vvrefn) i(vvcm) v(vrefp_src) v(vrefn_src) v(vcm_src) v(vinp) v(vinn) v(s1_phi1e) v(valid)
 + v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 
 .control
@@ -74,8 +74,11 @@ set num_threads=1
 * The step cap of 2.5 ns is also the d_cosim delay in whiga_ctrl.inc.
 tran 2.5n 74.2u
 
-* running energy from the VDDA source, integrated before resampling
-let energy = integ(v(vdda)*(-i(vvdda)))
+* running energy delivered by each source, integrated before resampling
+let energy_vdda = integ(v(vdda_src)*(-i(vvdda)))
+let energy_vrefp = integ(v(vrefp_src)*(-i(vvrefp)))
+let energy_vrefn = integ(v(vrefn_src)*(-i(vvrefn)))
+let energy_vcm = integ(v(vcm_src)*(-i(vvcm)))
 
 * samples for the code read-out
 let vind = v(vinp)-v(vinn)
@@ -92,10 +95,10 @@ let code2 = v(code2)
 let code1 = v(code1)
 let code0 = v(code0)
 let vdda = v(vdda)
-linearize vind s1_phi1e valid code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 energy vdda
+linearize vind s1_phi1e valid code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 energy_vdda energy_vrefp energy_vrefn energy_vcm vdda
 set wr_singlescale
 set wr_vecnames
-wrdata convert.txt vind s1_phi1e valid code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 energy vdda
+wrdata convert.txt vind s1_phi1e valid code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 energy_vdda energy_vrefp energy_vrefn energy_vcm vdda
 shell sh $ROOT/bench/cpu_seconds.sh
 .endc
 .end

@@ -101,12 +101,14 @@ def ideal_code(vind):
     return int(np.clip(np.floor(vind / LSB_V + 512.5), 1, 1023))
 
 
-def convert_run(path, inputs, codes=None, ivdda=0.5e-3, vdda=VDD, late_step=True):
+def convert_run(path, inputs, codes=None, ivdda=0.5e-3, vdda=VDD, late_step=True, references=None):
     """One frame for each input; codes default to the ideal ones.
 
     Stage 1's phi1e is modelled as the controller makes it: a long pulse over
     slots 8, 9 and 0 and short ones in slots 2, 4 and 6. With late_step, vind
-    moves to the next input in slot 6, after the input was sampled.
+    moves to the next input in slot 6, after the input was sampled. references
+    maps vrefp, vrefn and vcm to the power in W that each of those sources
+    delivers (zero where not given).
     """
     ns = 1e-9
     codes = [ideal_code(value) for value in inputs] if codes is None else list(codes)
@@ -140,7 +142,9 @@ def convert_run(path, inputs, codes=None, ivdda=0.5e-3, vdda=VDD, late_step=True
         for when, code in bit_levels:
             level[time >= when] = VDD if (code >> bit) & 1 else 0.0
         columns[f"code{bit}"] = level * vdda / VDD
-    columns["energy"] = vdda * ivdda * time
+    columns["energy_vdda"] = vdda * ivdda * time
+    for source in ("vrefp", "vrefn", "vcm"):
+        columns[f"energy_{source}"] = (references or {}).get(source, 0.0) * time
     columns["vdda"] = np.full_like(time, vdda)
     write_wrdata(path, columns)
     return time

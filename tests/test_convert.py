@@ -78,16 +78,29 @@ def test_power_counts_only_the_window():
     current = np.where((time > 2e-6) & (time < 8e-6), 0.5e-3, 2e-3)
     power = 1.8 * current
     energy = np.concatenate(([0.0], np.cumsum(0.5 * (power[1:] + power[:-1]) * np.diff(time))))
-    data = {"time": time, "energy": energy, "vdda": np.full_like(time, 1.8)}
-    assert power_mw(data, 3e-6, 7e-6) == pytest.approx(0.9, rel=1e-9)
-    assert power_mw(data, 0, 10e-6) == pytest.approx(1.8 * (0.6 * 0.5 + 0.4 * 2), rel=0.01)
+    data = {"time": time, "energy_vdda": energy, "vdda": np.full_like(time, 1.8)}
+    assert power_mw(data, 3e-6, 7e-6, "energy_vdda") == pytest.approx(0.9, rel=1e-9)
+    assert power_mw(data, 0, 10e-6, "energy_vdda") == pytest.approx(
+        1.8 * (0.6 * 0.5 + 0.4 * 2), rel=0.01)
 
 
 def test_power_window_outside_the_run_fails():
     time = np.linspace(0, 1e-6, 11)
-    data = {"time": time, "energy": time.copy(), "vdda": np.ones(11)}
+    data = {"time": time, "energy_vdda": time.copy(), "vdda": np.ones(11)}
     with pytest.raises(MeasurementError, match="outside"):
-        power_mw(data, 0.5e-6, 2e-6)
+        power_mw(data, 0.5e-6, 2e-6, "energy_vdda")
+
+
+def test_power_adds_every_source(tmp_path):
+    # VREFN sinks current, so its source delivers negative power; it still counts
+    references = {"vrefp": 0.12e-3, "vrefn": -0.05e-3, "vcm": 0.02e-3}
+    synthetic.convert_run(tmp_path / "convert.txt", inputs(), references=references)
+    figures = analyse(tmp_path / "convert.txt")[0]
+    assert figures["power_vdda_mw"] == pytest.approx(0.9, rel=1e-9)
+    assert figures["power_vrefp_mw"] == pytest.approx(0.12, rel=1e-9)
+    assert figures["power_vrefn_mw"] == pytest.approx(-0.05, rel=1e-9)
+    assert figures["power_vcm_mw"] == pytest.approx(0.02, rel=1e-9)
+    assert figures["power_mw"] == pytest.approx(0.9 + 0.12 + 0.05 + 0.02, rel=1e-9)
 
 
 def test_seventeen_conversions_fail(tmp_path):
@@ -130,9 +143,19 @@ def test_post_script_fails_on_a_missing_file(tmp_path):
 
 def test_post_script_fails_on_a_missing_column(tmp_path):
     synthetic.convert_run(tmp_path / "convert.txt", inputs())
-    text = (tmp_path / "convert.txt").read_text().replace("energy", "enrgy ", 1)
+    text = (tmp_path / "convert.txt").read_text().replace("energy_vdda", "energy_vdd ", 1)
     (tmp_path / "convert.txt").write_text(text)
     result = post(tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""
-    assert "energy" in result.stderr
+    assert "energy_vdda" in result.stderr
+
+
+def test_post_script_fails_without_a_reference_column(tmp_path):
+    synthetic.convert_run(tmp_path / "convert.txt", inputs())
+    text = (tmp_path / "convert.txt").read_text().replace("energy_vcm", "energy_vcx", 1)
+    (tmp_path / "convert.txt").write_text(text)
+    result = post(tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "energy_vcm" in result.stderr

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from whiga import MeasurementError
-from whiga.linearity import endpoint_fit, inl_lsb, largest_code_error, sndr_db
+from whiga.linearity import endpoint_fit, ideal_codes, inl_lsb, largest_code_error, sndr_db
 
 import synthetic
 
@@ -142,3 +142,9 @@ def test_inl_worst_of_two_in_either_order(first, second):
     transitions[200] += first
     transitions[600] += second
     assert inl_lsb(ramp_codes(transitions)) == pytest.approx(0.8, abs=0.01)
+
+
+def test_ideal_codes_round_to_the_nearest_code():
+    lsb = 1.2 / 1024
+    inputs = [0.0, 0.49 * lsb, 0.51 * lsb, -486.4 * lsb, -486.6 * lsb, 0.7, -0.7]
+    assert ideal_codes(inputs).tolist() == [512, 512, 513, 26, 25, 1023, 1]

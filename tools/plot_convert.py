@@ -9,6 +9,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from whiga.convert import COLUMNS, CONVERSIONS, conversions
+from whiga.linearity import endpoint_fit, ideal_codes
 from whiga.wrdata import read_wrdata
 
 
@@ -18,10 +19,10 @@ def main(folder, output, title):
     steady = slice(1, CONVERSIONS - 1)
     vin, code = inputs[steady], codes[steady].astype(float)
 
-    # endpoint line through the lowest and highest input
-    low, high = np.argmin(vin), np.argmax(vin)
-    slope = (code[high] - code[low]) / (vin[high] - vin[low])
-    error = code - (code[low] + slope * (vin - vin[low]))
+    _, _, error = endpoint_fit(vin, code)
+    # quantisation alone puts the endpoint error anywhere within +-1 LSB, so
+    # the code is also shown against an ideal quantiser of the same input
+    against_ideal = code - ideal_codes(vin)
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4.2), sharex=True,
                                          gridspec_kw={"height_ratios": [2, 1]})
@@ -34,8 +35,11 @@ def main(folder, output, title):
     top.set_title(title, fontsize=8)
     bottom.axhline(2, color="red", linewidth=0.8)
     bottom.axhline(-2, color="red", linewidth=0.8)
-    bottom.plot(vin, error, "o-", markersize=3)
+    bottom.plot(vin, error, "o-", markersize=3, label="after endpoint fit")
+    bottom.plot(vin, against_ideal, "s", markersize=4, fillstyle="none",
+                label="code - ideal quantiser code")
     bottom.set_ylabel("error (LSB)")
+    bottom.legend(fontsize=6)
     bottom.set_xlabel("differential input (V)")
     figure.tight_layout()
     figure.savefig(output, dpi=110)

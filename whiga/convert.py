@@ -11,9 +11,11 @@ from whiga.linearity import largest_code_error
 from whiga.wrdata import read_wrdata
 
 CODE_BITS = [f"code{bit}" for bit in range(9, -1, -1)]
-# energy is the running integral of the power delivered by the VDDA source,
-# taken by the bench before it resamples the run onto a fixed grid
-COLUMNS = ["vind", "s1_phi1e", "valid"] + CODE_BITS + ["energy", "vdda"]
+SOURCES = ["vdda", "vrefp", "vrefn", "vcm"]
+# energy_SOURCE is the running integral of the power delivered by that bench
+# source, taken by the bench before it resamples the run onto a fixed grid
+ENERGY = [f"energy_{source}" for source in SOURCES]
+COLUMNS = ["vind", "s1_phi1e", "valid"] + CODE_BITS + ENERGY + ["vdda"]
 CONVERSIONS = 18
 
 
@@ -51,13 +53,23 @@ def conversions(data):
     return np.array(valid_times), np.array(inputs), np.array(codes)
 
 
-def power_mw(data, start, stop):
-    """Average VDDA power from start to stop, in mW, from the energy column."""
+def power_mw(data, start, stop, column):
+    """Average power from start to stop, in mW, from one energy column."""
     time = data["time"]
     if not time[0] <= start < stop <= time[-1]:
         raise MeasurementError(f"power window {start:.4g} to {stop:.4g} s is outside the run")
-    energy = np.interp([start, stop], time, data["energy"])
+    energy = np.interp([start, stop], time, data[column])
     return float((energy[1] - energy[0]) / (stop - start) * 1e3)
+
+
+def source_powers_mw(data, start, stop):
+    """Average power delivered by each source, and their total.
+
+    A reference that sinks current delivers negative power, but the buffer
+    that holds it must still absorb that power, so the total adds magnitudes.
+    """
+    shares = {source: power_mw(data, start, stop, f"energy_{source}") for source in SOURCES}
+    return shares, sum(abs(value) for value in shares.values())
 
 
 def analyse(path):
@@ -68,11 +80,13 @@ def analyse(path):
 
     # the wake conversion, 16 steady ones, the wake input again
     steady = slice(1, CONVERSIONS - 1)
+    shares, total = source_powers_mw(data, times[0], times[CONVERSIONS - 2])
     figures = {
         "code_error_lsb": largest_code_error(inputs[steady], codes[steady]),
         "wake_error_lsb": float(abs(int(codes[0]) - int(codes[-1]))),
-        "power_mw": power_mw(data, times[0], times[CONVERSIONS - 2]),
+        "power_mw": total,
     }
+    figures.update({f"power_{source}_mw": value for source, value in shares.items()})
     return figures, times, inputs, codes
 
 

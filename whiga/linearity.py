@@ -78,3 +78,11 @@ def sndr_db(samples):
     if rest <= 0:
         return float("inf")
     return float(10.0 * np.log10(power[fundamental] / rest))
+
+
+def ideal_codes(inputs, bits=10, full_scale=1.2):
+    """Codes of an ideal rounding quantiser with the converter's range (1 to 1023)."""
+    lsb = full_scale / 2 ** bits
+    middle = 2 ** (bits - 1)
+    codes = np.floor(np.asarray(inputs, dtype=float) / lsb + middle + 0.5)
+    return np.clip(codes, 1, 2 ** bits - 1).astype(int)
