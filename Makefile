@@ -5,7 +5,7 @@ BENCHES := convert residue loop startup pd noise cmfb comparator logic
 VVP := build/whiga_ctrl_cosim.vvp
 CLOCK := build/clock_40mhz.txt
 
-.PHONY: setup build typ corners sizing test clean
+.PHONY: setup build typ corners crossings sizing test clean
 
 setup:
 	bash tools/setup.sh
@@ -26,6 +26,13 @@ typ: build
 
 corners: build
 	signoff sim $(CONFIG) $(BENCHES)
+
+# corners the specification's ranges allow beyond the signed-off five, run
+# outside CI; doc/crossings.rst records the figures
+CROSSINGS := ss_lowrc_cold,ff_hot_lowv,ff_highrc_cold,sf,fs
+crossings: build
+	signoff sim crossings/crossings.toml convert residue loop --corner $(CROSSINGS) \
+	  --samples 0 -j 3 --out build/crossings
 
 sizing:
 	$(PYTHON) sizing/gmid_tables.py
