@@ -73,5 +73,6 @@ let cm_error_mv = 1e3*abs(cm_end-0.9)
 let cm_start_error_mv = 1e3*abs(cm_start-0.9)
 echo "cm_start_error_mv = $&cm_start_error_mv"
 echo "cm_error_mv = $&cm_error_mv"
+shell sh $ROOT/bench/cpu_seconds.sh
 .endc
 .end

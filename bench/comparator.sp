@@ -58,6 +58,7 @@ echo "threshold_high_mv = $&threshold_high_mv"
 echo "threshold_low_mv = $&threshold_low_mv"
 echo "reference_mv = $&reference_mv"
 echo "kickback_mv = $&kickback_mv"
+shell sh $ROOT/bench/cpu_seconds.sh
 .endc
 
 .end

@@ -97,5 +97,6 @@ foreach block mux s1mdac s1amp s1cmp s2mdac s2amp s2cmp ladder bias
   let block_na = 1e9*i_$block
   echo $block[0]_na = $&block_na
 end
+shell sh $ROOT/bench/cpu_seconds.sh
 .endc
 .end

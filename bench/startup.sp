@@ -93,6 +93,7 @@ end
 let ib1_fast_ua = ib1_fast_final*1e6
 echo "ramp_fast_settle_us = $&ramp_fast_settle_us"
 echo "ramp_fast_ib1_ua = $&ib1_fast_ua"
+shell sh $ROOT/bench/cpu_seconds.sh
 .endc
 
 .end
