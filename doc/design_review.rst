@@ -16,7 +16,7 @@ The plan was read against the specification by reviewers who had no part in it. 
      - The first-stage common mode has no control. With 10 uA NMOS loads of 0.5 to 2 MOhm, a 1% tail-to-load imbalance moves vX_CM by 50 to 200 mV, MA carries up to 9 times its current while MB and MC sit at VB3, and every start of phiB or phiC steps the output common mode.
      - high
      - The switched-capacitor CMFB drives the first-stage NMOS load gates, the PMOS output loads carry a mirrored 3 x I(MA), VB3 comes from a replica NMOS at MA's current density, and MA stays on vX through phi1 so that the loop never opens.
-     - loop bench (vX_CM - VB3, I(MA), I(MB), I(MC) at each sub-phase end); loop_gain_mismatch
+     - loop bench (vX_CM - VB3 at each sub-phase end); loop_gain_mismatch
    * - R2
      - Transmission gates of standard devices do not conduct near 0.9 V at ss_cold. A 2/0.15 um pair measured 650 kOhm at 0.9 V, so DACZ, the feedback switch and the CMFB switches float.
      - high
@@ -30,7 +30,7 @@ The plan was read against the specification by reviewers who had no part in it. 
    * - R4
      - The phase-margin ac runs have no true operating point. Summing nodes, held gates and the CMFB node are set only by charge, so the operating point puts them at body-weighted averages and the outputs rail.
      - high
-     - The loop bench runs a transient to each sub-phase's end, holds each charge-only node at its transient value through 1 GOhm, and refuses the ac run unless the operating-point currents match the transient's within 5%.
+     - The loop bench runs a transient to each sub-phase's end, holds each charge-only node at its transient value through a bench resistor that is open in ac, and refuses the ac run unless the operating point matches the transient's node voltages within 2 mV and the op-amp's supply current within 1%.
      - loop bench self-check; phase_margin rows at ss_cold and ff_cold
    * - R5
      - The effective loop gain lies below the simulator's resolution. At about 45 dB a sub-phase, Teff is 100 to 135 dB and the final summing-node difference is 0.1 to 10 uV.

@@ -2,24 +2,116 @@ Loop testbench holds and the ac operating point
 ===============================================
 
 In phi2 the summing nodes, the held MA and MB gates and the CMFB node vctl of
-whiga_opamp are set only by charge. The loop testbench (bench/loop.sp) runs a
-transient to the end of each sub-phase, holds these nodes through 1 GOhm, and
-refuses the ac run unless the currents of the operating point match the
-transient within 5%.
+whiga_opamp are set only by charge. The loop and noise testbenches run a
+transient to the end of each sub-phase, then hold these nodes at their
+transient values for the operating point of the ac and noise runs. The hold
+section is written once (bench/held_point.inc) and is included for each
+sub-phase by the loop testbench and for phiC by the noise testbench.
 
-Holding every node at a fixed value failed. The summing nodes then fix the
-op-amp inputs and vctl fixes the common-mode control, so the op-amp is open
-loop at DC. At tt the outputs railed at 0.02 V and I(MA) was 206% off the
-transient at the end of phiA. The summing nodes and vctl now follow the
-outputs at DC through their 1 GOhm, in series with a bench source set to the
-transient difference, which closes both loops at DC without touching them in
-the ac band. The held gates stay on fixed sources.
+Holds
+-----
 
-The leakage of the off switches through 1 GOhm then moved the held MA gate by
-2.5 mV, and I(MC) was 7.4% off at the end of phiC at tt. The testbench now
-corrects each hold source twice by the error between the operating point and
-the transient. The largest current error is now 0.0013% at tt, 0.0032% at ss_cold
-and 0.97% at ff_hot.
+A hold is a bench resistor from the node to a bench source. The summing nodes
+follow their outputs and vctl follows the output common mode (two VCVS of gain
+0.5 sense the outputs without loading them), which keeps the differential and
+common-mode loops closed at DC. The held gates sit on fixed sources. Every
+hold resistor carries ``ac=1e15``, so it is open in the ac and noise runs and
+never loads its node, and its DC value is set only in the sub-phases where the
+node is charge-only:
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - held in
+     - DC resistance
+   * - sump, sumn
+     - phiA, phiB, phiC
+     - 100 MOhm
+   * - vctl
+     - phiA, phiB, phiC
+     - 1 MOhm
+   * - gap, gan
+     - phiB, phiC
+     - 1 MOhm
+   * - gbp, gbn
+     - phiC
+     - 1 MOhm
+
+Each source is first set to the transient value and the operating point is
+solved. The source is then moved by the error between that operating point
+and the transient, which takes out the drop of the leakage across the hold,
+and the operating point is solved again. The largest leakage is 1.58 nA into
+vctl at ff_hot (below), which drops 1.6 mV across 1 MOhm before the second
+pass and leaves about 0.01 mV after it.
+
+Stiffer holds failed to converge. With 1 kOhm holds the current of each hold
+source must settle to ngspice's abstol of 1 pA, which asks the node for 1 nV,
+and at ff_cold and ss_cold the operating point failed after gmin and source
+stepping, or converged to a state with both outputs near 0.9 V. Summing-node
+holds of 1 MOhm also failed once (ss_cold, phiA). With the values in the
+table every operating point at the five corners converged by dynamic gmin
+stepping.
+
+Check against the transient
+---------------------------
+
+The testbench refuses the ac run, and prints no margin, unless the held
+operating point matches the transient at the end of the sub-phase in node
+voltages and in the op-amp's supply current, which the op-amp draws through
+its own 0 V bench source (vamp). No device is read by its instance name, so
+the check runs unchanged on an extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - nodes
+     - bar
+   * - op_error_X_mv
+     - outp, outn, sump, sumn, xp, xn, vb3, tail, vctl, gap, gan, gbp, gbn
+     - 2 mV
+   * - supply_error_X_pct
+     - current through vamp
+     - 1%
+
+2 mV on an MA gate moves its current by 3% at gm/ID 15, inside the 5% that
+the device-current check allowed before. The supply current is set by the
+PMOS mirrors and moves little with the operating point, so it gets the
+tighter bar. At all five corners the largest node error is 0.015 mV and the
+largest supply error 0.0012%.
+
+Fault at ff_hot
+---------------
+
+Before this change the holds were 1 GOhm in DC and in ac, vctl was held by
+2 GOhm to each output, and the held point was checked by the currents of
+six devices. At ff_hot the check read 2.1% and the phiA loop gain 48.1 dB,
+against 54.8 dB for TA from the residue testbench.
+
+The power-down PMOS on vctl (XPDC, 0.42/0.15, gate at VDDA) leaks 1.58 nA at
+ff, 1.98 V and 85 C. Through 1 GOhm that asks for a 1.6 V drop, so the first
+operating point railed both outputs at 0.03 V with vctl at 1.21 V and vX at
+1.98 V. The two corrections, which assume a small linear error, started from
+that state and ended with sump at -0.104 V against 0.253 V in the transient
+and the outputs at 1.136 V and 0.612 V against 1.076 V and 0.676 V. The
+mirrors held every current within 2.1%, so the current check passed a point
+that was 0.36 V off at the op-amp inputs, and the ac run measured the loop
+there. A throw-away run of that deck with the holds made open in ac gave
+47.8 dB, so the point and not the ac loading cost the 7 dB.
+
+At tt, where the old point was right, the 1 GOhm summing-node holds lay in
+parallel with CF in ac and raised the 1 kHz loop gain by 0.9 dB (57.1 dB
+against 56.2 dB with open holds, and 56.35 dB for TA). The 1 GOhm on the held
+gates also shunted the Cgd feedback from the outputs at 1 kHz, which raised
+the phiB and phiC gains by 3 to 5 dB.
+
+With the holds above the loop gain at 1 kHz is flat to within 0.2 dB up to
+10 kHz at every sub-phase, and the phiA loop gain is within 0.3 dB of TA at
+every corner.
+
+Common-mode loop
+----------------
 
 The common-mode loop gain is the product of two closed-loop runs (vout/vctl
 for a current into vctl, vctl/vout for a current into the outputs). At
