@@ -29,8 +29,10 @@ other.
 Result
 ------
 
-Single runs through ``signoff sim``, the landed deck (commit 58285fc, which
-holds the deck of commit a47d33f) against this one:
+Single runs through ``signoff sim`` on 2026-12-21, the landed deck (commit
+58285fc, which holds the deck of commit a47d33f) against this one. The landed
+deck prints no CPU time, so its column is the user time of the whole
+``signoff sim`` call. Sums over the five corners: loop 572 s against 206 s.
 
 .. list-table::
    :header-rows: 1
@@ -38,31 +40,31 @@ holds the deck of commit a47d33f) against this one:
    * - testbench
      - corner
      - landed deck (CPU-s)
-     - this deck (CPU-s)
+     - this deck (cpu_s)
    * - loop
      - tt
      - 104
-     - 43
-   * - loop
-     - ff_hot
-     - 91
-     - 46
-   * - loop
-     - ff_cold
-     - 162
-     - 44
+     - 39
    * - loop
      - ss_cold
      - 124
-     - 43
+     - 47
    * - loop
      - ss_hot
      - 91
+     - 45
+   * - loop
+     - ff_hot
+     - 91
+     - 35
+   * - loop
+     - ff_cold
+     - 162
      - 40
    * - noise
      - tt
      - 90
-     - 35
+     - 36
    * - noise
      - ff_cold
      - 124
@@ -70,4 +72,8 @@ holds the deck of commit a47d33f) against this one:
    * - noise
      - ff_hot
      - not run
-     - 30
+     - 33
+
+The noise testbench gave the same input-referred noise as the landed deck at
+tt (293.67 against 293.58 uV) and ff_cold (264.28 against 264.18 uV). At
+ff_hot it gives 328.2 uV, where the landed deck's held point was wrong (346.06 uV in the clean-clone CI run of commit a47d33f).

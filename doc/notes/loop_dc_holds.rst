@@ -42,16 +42,15 @@ Each source is first set to the transient value and the operating point is
 solved. The source is then moved by the error between that operating point
 and the transient, which takes out the drop of the leakage across the hold,
 and the operating point is solved again. The largest leakage is 1.58 nA into
-vctl at ff_hot (below), which drops 1.6 mV across 1 MOhm before the second
-pass and leaves about 0.01 mV after it.
+vctl at ff_hot (below), which drops 1.6 mV across 1 MOhm in the first pass.
 
 Stiffer holds failed to converge. With 1 kOhm holds the current of each hold
-source must settle to ngspice's abstol of 1 pA, which asks the node for 1 nV,
-and at ff_cold and ss_cold the operating point failed after gmin and source
-stepping, or converged to a state with both outputs near 0.9 V. Summing-node
-holds of 1 MOhm also failed once (ss_cold, phiA). With the values in the
-table every operating point at the five corners converged by dynamic gmin
-stepping.
+source must settle to ngspice's abstol of 1 pA, which asks for 1 nV across
+the hold, and at ff_cold the operating point failed after gmin and source
+stepping. Summing-node holds of 1 MOhm failed at ss_cold in phiA, where
+ngspice's fallback transient operating point settled with both outputs near
+0.9 V. With the values in the table the operating points of the five corners
+converged by gmin stepping.
 
 Check against the transient
 ---------------------------
@@ -78,8 +77,8 @@ the check runs unchanged on an extracted netlist.
 2 mV on an MA gate moves its current by 3% at gm/ID 15, inside the 5% that
 the device-current check allowed before. The supply current is set by the
 PMOS mirrors and moves little with the operating point, so it gets the
-tighter bar. At all five corners the largest node error is 0.015 mV and the
-largest supply error 0.0012%.
+tighter bar. Over the five corners the largest node error is 0.05 mV and the
+largest supply error 0.002%, both at ff_hot.
 
 Fault at ff_hot
 ---------------
@@ -98,17 +97,55 @@ and the outputs at 1.136 V and 0.612 V against 1.076 V and 0.676 V. The
 mirrors held every current within 2.1%, so the current check passed a point
 that was 0.36 V off at the op-amp inputs, and the ac run measured the loop
 there. A throw-away run of that deck with the holds made open in ac gave
-47.8 dB, so the point and not the ac loading cost the 7 dB.
+47.8 dB, so the point and not the ac loading cost the 7 dB. The other held
+nodes leak far less at ff_hot (0.8 pA into each summing node, 8 pA into each
+held gate), and the hold sources start from the transient values, so neither
+the junctions nor the initial hold values were at fault.
 
 At tt, where the old point was right, the 1 GOhm summing-node holds lay in
 parallel with CF in ac and raised the 1 kHz loop gain by 0.9 dB (57.1 dB
 against 56.2 dB with open holds, and 56.35 dB for TA). The 1 GOhm on the held
 gates also shunted the Cgd feedback from the outputs at 1 kHz, which raised
-the phiB and phiC gains by 3 to 5 dB.
+the phiB and phiC gains by 3 to 6 dB at tt, ss_cold, ss_hot and ff_cold.
 
-With the holds above the loop gain at 1 kHz is flat to within 0.2 dB up to
-10 kHz at every sub-phase, and the phiA loop gain is within 0.3 dB of TA at
-every corner.
+With the holds above, the loop gain at ff_hot stays within 0.2 dB of its
+1 kHz value up to 10 kHz in every sub-phase, and the phiA loop gain at 1 kHz
+(t_a_db) lies 0.1 to 0.3 dB under TA at every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - TA, residue (dB)
+     - t_a_db, 1 GOhm holds (dB)
+     - t_a_db (dB)
+   * - tt
+     - 56.35
+     - 57.07
+     - 56.20
+   * - ss_cold
+     - 56.90
+     - 57.33
+     - 56.64
+   * - ss_hot
+     - 55.02
+     - 55.47
+     - 54.79
+   * - ff_hot
+     - 54.77
+     - 48.06
+     - 54.53
+   * - ff_cold
+     - 57.48
+     - 58.50
+     - 57.39
+
+The figures come from ``signoff sim`` runs on 2026-12-21 of the residue
+testbench and the landed loop testbench at commit 58285fc and of this
+testbench. TA is taken over the +0.4 V and -0.4 V amplifications, the loop
+gain at the +0.4 V point alone. TB and TC have no transient reference in the
+residue testbench, so t_b_db and t_c_db, which fell by 3 to 6 dB with this
+change, are not yet compared with a transient.
 
 Common-mode loop
 ----------------
