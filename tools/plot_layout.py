@@ -1,0 +1,15 @@
+import sys
+
+import klayout.db as db
+import klayout.lay as lay
+
+gds, png = sys.argv[1], sys.argv[2]
+view = lay.LayoutView()
+view.load_layout(gds, 0)
+view.load_layer_props(sys.argv[3])
+view.max_hier()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+view.zoom_fit()
+view.save_image_with_options(png, 900, 700, 0, 0, 0, db.DBox(), True)
