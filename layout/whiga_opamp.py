@@ -19,7 +19,7 @@ WELL_GAP = 2.0     # islands in different n-wells
 TAP_WIDTH = 0.41
 STUB = 0.26        # met1 stub width
 TRACK = 0.3        # met2 track width
-TRACK_PITCH = 0.5
+TRACK_PITCH = 0.7
 SPINE = 0.4        # met3 spine width
 SPINE_PITCH = 0.8
 
@@ -158,7 +158,7 @@ def mim(x, y, w, l, top, bottom, name):
     return w + 0.4
 
 
-def channel(side_pins, y_edge, direction, spines):
+def channel(side_pins, y_edge, direction, tracks, occupied):
     """met2 tracks beside a row; direction +1 above the row, -1 below; returns far edge"""
     nets = []
     for _, net, _, _ in side_pins:
@@ -177,29 +177,41 @@ def channel(side_pins, y_edge, direction, spines):
             reach = ty + direction * 0.2
             rect("met3", x - SPINE / 2, min(y_end, reach), x + SPINE / 2, max(y_end, reach))
             square("via2", x, ty, 0.2)
+            occupied.append((x, min(y_end, reach), max(y_end, reach)))
     for net in nets:
         xs = [x for x, n, _, _ in side_pins if n == net]
-        spines[net].append((track_y[net], min(xs), max(xs)))
+        tracks[net].append((track_y[net], min(xs), max(xs)))
     return y_edge + direction * (0.8 + len(nets) * TRACK_PITCH + 0.3)
 
 
+def place_spine(preferred, low, high, occupied, left, right):
+    """nearest free x for a met3 spine over [low, high]"""
+    blocked = sorted(x for x, y0, y1 in occupied if y0 < high + 1.0 and y1 > low - 1.0)
+    for step in range(0, 2000):
+        for candidate in (preferred + step * 0.05, preferred - step * 0.05):
+            candidate = snap(candidate)
+            if left <= candidate <= right and all(abs(candidate - x) >= SPINE_PITCH for x in blocked):
+                return candidate
+    raise SystemExit("no room for a spine")
+
+
 def draw():
-    spines = defaultdict(list)
+    tracks = defaultdict(list)
+    occupied = []
 
     # mim capacitors
     caps = [
-        ("XCCP", 15.5, 15.5, "OUTP", "zp"), ("XCMP", 6.9, 6.9, "OUTP", "vctl"),
-        ("XCSP", 4.8, 4.8, "csp", "csq"), ("XCHAP", 5, 5, "gap", "VSSA"),
-        ("XCHBP", 5, 5, "gbp", "VSSA"), ("XCHBN", 5, 5, "gbn", "VSSA"),
-        ("XCHAN", 5, 5, "gan", "VSSA"), ("XCSN", 4.8, 4.8, "csn", "csr"),
-        ("XCMN", 6.9, 6.9, "OUTN", "vctl"), ("XCCN", 15.5, 15.5, "OUTN", "zn"),
+        ("XCHAP", 5, 5, "gap", "VSSA"), ("XCHBP", 5, 5, "gbp", "VSSA"),
+        ("XCSP", 4.8, 4.8, "csp", "csq"), ("XCMP", 6.9, 6.9, "OUTP", "vctl"),
+        ("XCCP", 15.5, 15.5, "OUTP", "zp"), ("XCCN", 15.5, 15.5, "OUTN", "zn"),
+        ("XCMN", 6.9, 6.9, "OUTN", "vctl"), ("XCSN", 4.8, 4.8, "csn", "csr"),
+        ("XCHBN", 5, 5, "gbn", "VSSA"), ("XCHAN", 5, 5, "gan", "VSSA"),
     ]
     x = 0.2
-    right = 0.0
     for _, w, l, top, bottom in caps:
         x += mim(x, 0.0, w, l, top, bottom, "caps") + 1.6
-    right = max(right, x)
-    y = channel(pins[("caps", "below")], -2.0, -1, spines)
+    right = x
+    y = channel(pins[("caps", "below")], -2.0, -1, tracks, occupied)
 
     # rows, top to bottom
     # the mirror array is split at its centre by a tap, for the latch-up distance
@@ -230,33 +242,15 @@ def draw():
     strips_n, gates_n = second_stage("OUTN", side_n, False)
 
     rows = [
-        ("pload", True, [
-            ("tap", "VDDA", 2.0, "VDDA"),
-            ("mos", load_strips, load_gates, 7.25, 1.0, False, "VDDA"),
-            ("tap", "VDDA", 2.0, "VDDA"),
-            ("mos", load_strips[::-1], load_gates[::-1], 7.25, 1.0, False, "VDDA"),
-            ("tap", "VDDA", 2.0, "VDDA"),
-            ("mos", ["rs", "VDDA", "ncm"], ["IBIAS", "vctl"], 7.25, 1.0, False, "VDDA"),
-            ("mos", ["IBIAS", "VDDA", "vctl"], ["PD_B", "PD_B"], 0.42, 0.15, False, "VDDA"),
-            ("tap", "VDDA", 2.0, "VDDA"),
-        ]),
         ("plvt", True, [
             ("tap", "VDDA", 1.0, "VDDA"),
             ("mos", ["OUTP", "csp", "VCM", "csn", "OUTN", "OUTP"],
              ["PHI1", "PHI1_B", "PHI1_B", "PHI1", "PHI1_B"], 1.0, 0.35, True, "VDDA"),
             ("mos", ["IBIAS", "csq", "vctl", "csr", "IBIAS"],
              ["PHI1_B", "PHI1", "PHI1", "PHI1_B"], 1.0, 0.35, True, "VDDA"),
+            ("mos", ["IBIAS", "VDDA", "vctl"], ["PD_B", "PD_B"], 0.42, 0.15, False, "VDDA"),
+            ("mos", ["VDDA", "ncm"], ["vctl"], 7.25, 1.0, False, "VDDA"),
             ("tap", "VDDA", 1.0, "VDDA"),
-        ]),
-        ("pin", True, [
-            ("tap", "tail", 2.0, "tail"),
-            ("mos", ["tail", "tail", "xp", "tail", "xn", "tail", "xn", "tail", "xp", "tail", "tail"],
-             ["tail", "INP", "INP", "INN", "INN", "INN", "INN", "INP", "INP", "tail"],
-             4.65, 0.5, False, "tail"),
-            ("tap", "tail", 2.0, "tail"),
-            ("tap", "rs", 2.0, "rs"),
-            ("mos", ["vb3", "rs", "vb3"], ["VCMI", "VCMI"], 4.65, 0.5, False, "rs"),
-            ("tap", "rs", 2.0, "rs"),
         ]),
         ("nbig", False, [
             ("tap", "VSSA", 1.48, ""),
@@ -284,15 +278,35 @@ def draw():
             ("mos", ["zp", "xp"], ["PD_B"], 0.5, 0.5, True, ""),
             ("mos", ["zn", "xn"], ["PD_B"], 0.5, 0.5, True, ""),
             ("tap", "VSSA", 1.0, ""),
+            ("mos", ["gap", "VSSA", "gbp"], ["PD", "PD"], 0.42, 0.5, False, ""),
+            ("mos", ["gan", "VSSA", "gbn"], ["PD", "PD"], 0.42, 0.5, False, ""),
+            ("tap", "VSSA", 1.0, ""),
         ]),
         ("nstd", False, [
             ("tap", "VSSA", 1.12, ""),
             ("mos", ["VSSA", "VSSA", "xp", "VSSA", "xn", "VSSA", "ncm"],
              ["VSSA", "ncm", "ncm", "ncm", "ncm", "ncm"], 1.12, 1.0, False, ""),
             ("mos", ["ncm", "VSSA", "vb3"], ["PD", "PD"], 0.42, 0.15, False, ""),
-            ("mos", ["gap", "VSSA", "gbp"], ["PD", "PD"], 0.42, 0.5, False, ""),
-            ("mos", ["gan", "VSSA", "gbn"], ["PD", "PD"], 0.42, 0.5, False, ""),
             ("tap", "VSSA", 1.12, ""),
+        ]),
+        ("pin", True, [
+            ("tap", "tail", 2.0, "tail"),
+            ("mos", ["tail", "tail", "xp", "tail", "xn", "tail", "xn", "tail", "xp", "tail", "tail"],
+             ["tail", "INP", "INP", "INN", "INN", "INN", "INN", "INP", "INP", "tail"],
+             4.65, 0.5, False, "tail"),
+            ("tap", "tail", 2.0, "tail"),
+            ("tap", "rs", 2.0, "rs"),
+            ("mos", ["vb3", "rs", "vb3"], ["VCMI", "VCMI"], 4.65, 0.5, False, "rs"),
+            ("tap", "rs", 2.0, "rs"),
+        ]),
+        ("pload", True, [
+            ("tap", "VDDA", 2.0, "VDDA"),
+            ("mos", load_strips, load_gates, 7.25, 1.0, False, "VDDA"),
+            ("tap", "VDDA", 2.0, "VDDA"),
+            ("mos", load_strips[::-1], load_gates[::-1], 7.25, 1.0, False, "VDDA"),
+            ("tap", "VDDA", 2.0, "VDDA"),
+            ("mos", ["rs", "VDDA"], ["IBIAS"], 7.25, 1.0, False, "VDDA"),
+            ("tap", "VDDA", 2.0, "VDDA"),
         ]),
     ]
     for name, pmos, islands in rows:
@@ -305,25 +319,27 @@ def draw():
         bottom = top - height - 0.13
         width, _ = row(name, bottom, islands, pmos)
         right = max(right, width)
-        channel(pins[(name, "above")], bottom + height + 0.13, +1, spines)
-        y = channel(pins[(name, "below")], bottom - 0.6, -1, spines)
+        channel(pins[(name, "above")], bottom + height + 0.13, +1, tracks, occupied)
+        y = channel(pins[(name, "below")], bottom - 0.6, -1, tracks, occupied)
 
-    # spines join a net's tracks at the right; single tracks stay local
-    spine_x = right + 1.5
-    for net in sorted(spines, key=lambda n: (n not in PORTS, n)):
-        tracks = spines[net]
-        if len(tracks) == 1 and net not in PORTS:
-            ty, x0, x1 = tracks[0]
+    # spines join a net's tracks over the rows; single tracks stay local
+    first = "xp xn gap gan gbp gbn gcp gcn zp zn vctl ncm csp csn csq csr tail vb3".split()
+    for net in sorted(tracks, key=lambda n: (first.index(n) if n in first else len(first), n)):
+        rows_of_net = tracks[net]
+        if len(rows_of_net) == 1 and net not in PORTS:
+            ty, x0, x1 = rows_of_net[0]
             rect("met2", x0 - 0.3, ty - TRACK / 2, max(x1 + 0.3, x0 + 0.6), ty + TRACK / 2)
             label("met2", net, x0, ty)
             continue
-        for ty, x0, x1 in tracks:
-            rect("met2", x0 - 0.3, ty - TRACK / 2, spine_x + 0.3, ty + TRACK / 2)
-            square("via2", spine_x, ty, 0.2)
-        ys = [t[0] for t in tracks]
-        rect("met3", spine_x - SPINE / 2, min(ys) - 0.3, spine_x + SPINE / 2, max(ys) + 0.3)
-        label("met3", net, spine_x, ys[0])
-        spine_x += SPINE_PITCH
+        ys = [t[0] for t in rows_of_net]
+        centres = sorted((t[1] + t[2]) / 2 for t in rows_of_net)
+        xs = place_spine(centres[len(centres) // 2], min(ys), max(ys), occupied, 0.5, right)
+        occupied.append((xs, min(ys) - 0.3, max(ys) + 0.3))
+        for ty, x0, x1 in rows_of_net:
+            rect("met2", min(x0, xs) - 0.3, ty - TRACK / 2, max(x1, xs) + 0.3, ty + TRACK / 2)
+            square("via2", xs, ty, 0.2)
+        rect("met3", xs - SPINE / 2, min(ys) - 0.3, xs + SPINE / 2, max(ys) + 0.3)
+        label("met3", net, xs, ys[0])
 
 
 draw()
