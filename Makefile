@@ -4,13 +4,14 @@ CONFIG := signoff/whiga.toml
 BENCHES := convert residue loop startup pd noise cmfb comparator logic
 VVP := build/whiga_ctrl_cosim.vvp
 CLOCK := build/clock_40mhz.txt
+GDS := build/gds/whiga_opamp.gds
 
-.PHONY: setup build typ corners sizing test clean
+.PHONY: setup build gds layout typ corners sizing test clean
 
 setup:
 	bash tools/setup.sh
 
-build: $(VVP) $(CLOCK)
+build: $(VVP) $(CLOCK) $(GDS)
 
 $(VVP): rtl/whiga_ctrl.sv bench/cosim/whiga_ctrl_cosim.sv
 	mkdir -p build
@@ -20,6 +21,19 @@ $(VVP): rtl/whiga_ctrl.sv bench/cosim/whiga_ctrl_cosim.sv
 $(CLOCK): whiga/clock.py
 	mkdir -p build
 	$(PYTHON) -m whiga.clock $@
+
+# drawn core (generated, not committed)
+$(GDS): layout/whiga_opamp.py
+	mkdir -p build/gds
+	$(PYTHON) layout/whiga_opamp.py $@
+
+gds:
+	mkdir -p build/gds
+	$(PYTHON) layout/whiga_opamp.py $(GDS)
+
+layout: gds
+	signoff run signoff/core.toml --only drc,lvs
+	$(PYTHON) tools/plot_layout.py $(GDS) doc/plots/whiga_opamp_layout.png "whiga_opamp, one stage's op-amp core"
 
 typ: build
 	signoff sim $(CONFIG) convert --corner tt --samples 0

@@ -185,41 +185,4 @@ XPDAN gan pd VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd
 XPDBN gbn pd VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * 0.42/0.5: as XPDAP
 
-* wire estimates
-Cw_tail tail VSSA 3f
-Cw_xp xp VSSA 3f
-Cw_xn xn VSSA 3f
-Cw_gap gap VSSA 1f
-Cw_gbp gbp VSSA 1f
-Cw_gcp gcp VSSA 1f
-Cw_gan gan VSSA 1f
-Cw_gbn gbn VSSA 1f
-Cw_gcn gcn VSSA 1f
-Cw_outp OUTP VSSA 5f
-Cw_outn OUTN VSSA 5f
-Cw_zp zp VSSA 2f
-Cw_zn zn VSSA 2f
-Cw_ibias IBIAS VSSA 3f
-Cw_ncm ncm VSSA 2f
-Cw_vctl vctl VSSA 2f
-Cw_csp csp VSSA 1f
-Cw_csq csq VSSA 1f
-Cw_csn csn VSSA 1f
-Cw_csr csr VSSA 1f
-Cw_rs rs VSSA 1f
-Cw_vb3 vb3 VSSA 3f
-Cw_inp INP VSSA 2f
-Cw_inn INN VSSA 2f
-Cw_pd pd VSSA 2f
-Cw_pd_b pd_b VSSA 2f
-Cw_phi1 phi1 VSSA 2f
-Cw_phi1_b phi1_b VSSA 2f
-Cw_phia phia VSSA 2f
-Cw_phia_dc phia_dc VSSA 1f
-Cw_phib phib VSSA 2f
-Cw_phib_dc phib_dc VSSA 1f
-Cw_phic phic VSSA 2f
-Cw_phic_dc phic_dc VSSA 1f
-Cw_phir phir VSSA 1f
-
 .ends whiga_opamp
