@@ -21,7 +21,7 @@ STUB = 0.26        # met1 stub width
 TRACK = 0.3        # met2 track width
 TRACK_PITCH = 0.7
 SPINE = 0.4        # met3 spine width
-SPINE_PITCH = 0.8
+SPINE_PITCH = 1.6
 
 PORTS = ("VDDA VSSA INP INN OUTP OUTN VCM VCMI IBIAS PD PD_B PHI1 PHI1_B PHIA "
          "PHIA_DC PHIB PHIB_DC PHIC PHIC_DC PHIR").split()
@@ -158,7 +158,7 @@ def mim(x, y, w, l, top, bottom, name):
     return w + 0.4
 
 
-def channel(side_pins, y_edge, direction, tracks, occupied):
+def channel(side_pins, y_edge, direction, tracks, occupied, pitch=TRACK_PITCH):
     """met2 tracks beside a row; direction +1 above the row, -1 below; returns far edge"""
     nets = []
     for _, net, _, _ in side_pins:
@@ -166,7 +166,7 @@ def channel(side_pins, y_edge, direction, tracks, occupied):
             nets.append(net)
     track_y = {}
     for k, net in enumerate(nets):
-        track_y[net] = y_edge + direction * (0.8 + k * TRACK_PITCH)
+        track_y[net] = y_edge + direction * (0.8 + k * pitch)
     for x, net, layer, y_end in side_pins:
         ty = track_y[net]
         if layer == "met1":
@@ -181,7 +181,7 @@ def channel(side_pins, y_edge, direction, tracks, occupied):
     for net in nets:
         xs = [x for x, n, _, _ in side_pins if n == net]
         tracks[net].append((track_y[net], min(xs), max(xs)))
-    return y_edge + direction * (0.8 + len(nets) * TRACK_PITCH + 0.3)
+    return y_edge + direction * (0.8 + len(nets) * pitch + 0.3)
 
 
 def place_spine(preferred, low, high, occupied, left, right):
@@ -200,18 +200,19 @@ def draw():
     occupied = []
 
     # mim capacitors
+    # hold capacitors over the second-stage arrays; the long cap tracks get a wider pitch
     caps = [
         ("XCHAP", 5, 5, "gap", "VSSA"), ("XCHBP", 5, 5, "gbp", "VSSA"),
-        ("XCSP", 4.8, 4.8, "csp", "csq"), ("XCMP", 6.9, 6.9, "OUTP", "vctl"),
-        ("XCCP", 15.5, 15.5, "OUTP", "zp"), ("XCCN", 15.5, 15.5, "OUTN", "zn"),
-        ("XCMN", 6.9, 6.9, "OUTN", "vctl"), ("XCSN", 4.8, 4.8, "csn", "csr"),
         ("XCHBN", 5, 5, "gbn", "VSSA"), ("XCHAN", 5, 5, "gan", "VSSA"),
+        ("XCSP", 4.8, 4.8, "csp", "csq"), ("XCSN", 4.8, 4.8, "csn", "csr"),
+        ("XCMP", 6.9, 6.9, "OUTP", "vctl"), ("XCMN", 6.9, 6.9, "OUTN", "vctl"),
+        ("XCCP", 15.5, 15.5, "OUTP", "zp"), ("XCCN", 15.5, 15.5, "OUTN", "zn"),
     ]
     x = 0.2
     for _, w, l, top, bottom in caps:
         x += mim(x, 0.0, w, l, top, bottom, "caps") + 1.6
     right = x
-    y = channel(pins[("caps", "below")], -2.0, -1, tracks, occupied)
+    y = channel(pins[("caps", "below")], -2.0, -1, tracks, occupied, 1.2)
 
     # rows, top to bottom
     # the mirror array is split at its centre by a tap, for the latch-up distance
