@@ -54,7 +54,7 @@ def label(layer, net, x, y):
     cell.add(gdstk.Label(net, (snap(x), snap(y)), layer=TEXT[layer][0], texttype=TEXT[layer][1]))
 
 
-# pins collected while drawing: (x, net, kind, y of the device end) per channel side
+# stub ends, per row and side: (x, net, stub layer, y where the stub starts)
 pins = defaultdict(list)
 
 
@@ -130,8 +130,7 @@ def row(name, y, islands, pmos=False):
                 height = max(p[2] for p in placed[start:k])
                 rect("nwell", placed[start][0] - 0.2, y - 0.3, placed[k - 1][1] + 0.2, y + height + 0.3)
                 start = k
-    height = max(p[2] for p in placed)
-    return x, height
+    return x
 
 
 def mim(x, y, w, l, top, bottom, name):
@@ -199,8 +198,7 @@ def draw():
     tracks = defaultdict(list)
     occupied = []
 
-    # mim capacitors
-    # hold capacitors over the second-stage arrays; the long cap tracks get a wider pitch
+    # mim capacitors, the hold capacitors over the second-stage arrays
     caps = [
         ("XCHAP", 5, 5, "gap", "VSSA"), ("XCHBP", 5, 5, "gbp", "VSSA"),
         ("XCHBN", 5, 5, "gbn", "VSSA"), ("XCHAN", 5, 5, "gan", "VSSA"),
@@ -212,6 +210,7 @@ def draw():
     for _, w, l, top, bottom in caps:
         x += mim(x, 0.0, w, l, top, bottom, "caps") + 1.6
     right = x
+    # the capacitor tracks run long, so they are spaced wider
     y = channel(pins[("caps", "below")], -2.0, -1, tracks, occupied, 1.2)
 
     # rows, top to bottom
@@ -318,7 +317,7 @@ def draw():
         height = max(island[3] if island[0] == "mos" else island[2] for island in islands)
         top = y - (0.8 + len(above) * TRACK_PITCH + 0.3)
         bottom = top - height - 0.13
-        width, _ = row(name, bottom, islands, pmos)
+        width = row(name, bottom, islands, pmos)
         right = max(right, width)
         channel(pins[(name, "above")], bottom + height + 0.13, +1, tracks, occupied)
         y = channel(pins[(name, "below")], bottom - 0.6, -1, tracks, occupied)

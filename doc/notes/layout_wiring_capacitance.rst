@@ -7,12 +7,27 @@ ran across its row to the spine region, and the extraction gave 1505 fF of
 wiring, with 91 fF on xp and xn, 97 to 114 fF on the held gates gap, gbp,
 gan and gbn, 118 fF on vctl and 67 to 81 fF on the CMFB sampling nodes. The
 schematic's wire estimates were 1 to 5 fF a net. The CMFB node alone would have
-lost about a third of its sense signal to that load.
+lost close to a third of its sense signal to that load.
 
 Each spine now runs over the rows at the free x nearest the middle of its
 net's tracks, so most tracks end within their own pins. The rows are ordered
-so that nets with parasitic weight (held gates, xp and xn, the CMFB nodes)
-span two or three neighbouring rows, and the track pitch went from 0.5 to
-0.7 um. The extraction then gave 625 fF in all, with 16 fF on xp and xn, 28
-to 39 fF on the held gates, 41 fF on vctl and 21 to 29 fF on the CMFB sampling
-nodes.
+so that the held gates, xp and xn and the CMFB nodes each span two or three
+neighbouring rows. Tracks are 0.7 um apart (1.2 um in the long capacitor
+channel) and spines 1.6 um, and the hold capacitors sit over the second-stage
+arrays. The extraction then gave 615 fF in all, with 16 fF on xp and xn, 25 to
+28 fF on the held gates (each coupled to its neighbour by at most 5 fF), 37 fF
+on vctl and 19 to 21 fF on the CMFB sampling nodes.
+
+=========================================  ==========  ===============
+Residue testbench at tt, 2026-12-21          teff_db     CPU time (s)
+=========================================  ==========  ===============
+schematic (README figures, wire estimates)   116.7
+core of commit c9f22b2 (625 fF)              113.6       490
+core of commit a3694c7 (615 fF)              114.5       420
+=========================================  ==========  ===============
+
+The CPU times are ngspice user time with six to eight other simulations on the
+eight cores. The residue deck took 264 s on the schematic (see "Convert
+testbench over its CPU budget"), so the extracted core, whose fingers are
+separate devices and which carries about 500 parasitic capacitors, takes
+about 1.6 to 1.9 times as long.
