@@ -15,19 +15,19 @@ so that the held gates, xp and xn and the CMFB nodes each span two or three
 neighbouring rows. Tracks are 0.7 um apart (1.2 um in the long capacitor
 channel) and spines 1.6 um, and the hold capacitors sit over the second-stage
 arrays. The extraction then gave 615 fF in all, with 16 fF on xp and xn, 25 to
-28 fF on the held gates (each coupled to its neighbour by at most 5 fF), 37 fF
+28 fF on the held gates (each coupled to a neighbouring gate by about 5 fF at most), 37 fF
 on vctl and 19 to 21 fF on the CMFB sampling nodes.
 
-=========================================  ==========  ===============
-Residue testbench at tt, 2026-12-21          teff_db     CPU time (s)
-=========================================  ==========  ===============
-schematic (README figures, wire estimates)   116.7
-core of commit c9f22b2 (625 fF)              113.6       490
-core of commit a3694c7 (615 fF)              114.5       420
-=========================================  ==========  ===============
+===================================================  =======  ======  ============
+Residue testbench at tt, 2026-12-21                  teff_db  ta_db   CPU time (s)
+===================================================  =======  ======  ============
+op-amp schematic without wire estimates (6851477)    115.0    56.38   251
+extracted core of commit c9f22b2 (625 fF)            113.6    56.61   490
+extracted core of commit a3694c7 (615 fF)            114.5    56.61   420
+===================================================  =======  ======  ============
 
 The CPU times are ngspice user time with six to eight other simulations on the
-eight cores. The residue deck took 264 s on the schematic (see "Convert
-testbench over its CPU budget"), so the extracted core, whose fingers are
-separate devices and which carries about 500 parasitic capacitors, takes
-about 1.6 to 1.9 times as long.
+eight cores. The extracted core, whose 138 fingers are separate devices and
+which carries 434 parasitic capacitors, takes about 1.7 times as long as the
+schematic. At ss_hot the extracted core of commit a3694c7 gave 117.7 dB
+(429 CPU-s).
