@@ -15,8 +15,8 @@ so that the held gates, xp and xn and the CMFB nodes each span two or three
 neighbouring rows. Tracks are 0.7 um apart (1.2 um in the long capacitor
 channel) and spines 1.6 um, and the hold capacitors sit over the second-stage
 arrays. The extraction then gave 615 fF in all, with 16 fF on xp and xn, 25 to
-28 fF on the held gates (each coupled to a neighbouring gate by about 5 fF at most), 37 fF
-on vctl and 19 to 21 fF on the CMFB sampling nodes.
+28 fF on the held gates (each coupled to a neighbouring gate by about 5 fF at
+most), 37 fF on vctl and 19 to 21 fF on the CMFB sampling nodes.
 
 ===================================================  =======  ======  ============
 Residue testbench at tt, 2026-12-21                  teff_db  ta_db   CPU time (s)
