@@ -29,5 +29,6 @@ extracted core of commit a3694c7 (615 fF)            114.5    56.61   420
 The CPU times are ngspice user time with six to eight other simulations on the
 eight cores. The extracted core, whose 138 fingers are separate devices and
 which carries 434 parasitic capacitors, takes about 1.7 times as long as the
-schematic. At ss_hot the extracted core of commit a3694c7 gave 117.7 dB
-(429 CPU-s).
+schematic. At the other corners the same extracted core gave 139.6 dB at
+ss_cold (377 CPU-s), 117.7 dB at ss_hot (429), 106.1 dB at ff_hot (401) and
+111.3 dB at ff_cold (412).
