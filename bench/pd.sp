@@ -51,18 +51,18 @@ xmux vdd_mux 0 vinp vinn r2p r2n s1p s1n sela whiga_inmux
 xs1mdac vdd_s1mdac 0 s1p s1n s1sump s1sumn r1p r1n vrefp vrefn vcm vcmi
 + s1_phi1 s1_phi1e s1_phi2 s1_dacp s1_dacn s1_dacz whiga_mdac
 xs1amp vdd_s1amp 0 s1sumn s1sump r1p r1n vcm vcmi ib1
-+ s1_pd_buf s1_pd_b s1_phi1_buf s1_phi1_b s1_phia_buf s1_phia_dc s1_phib_buf s1_phib_dc s1_phic_buf s1_phic_dc s1_phir_buf whiga_opamp
-xs1drv vdd_s1amp 0 pd_a s1_phi1 s1_phia s1_phib s1_phic s1_phir
-+ s1_pd_buf s1_pd_b s1_phi1_buf s1_phi1_b s1_phia_buf s1_phia_dc s1_phib_buf s1_phib_dc s1_phic_buf s1_phic_dc s1_phir_buf whiga_opdrv
++ s1_pd_buf s1_pd_b s1_phi1_buf s1_phi1_b s1_phi2_buf s1_phi2_b s1_phia_buf s1_phia_dc s1_phib_buf s1_phib_dc s1_phic_buf s1_phic_dc s1_phir_buf whiga_opamp
+xs1drv vdd_s1amp 0 pd_a s1_phi1 s1_phi2 s1_phia s1_phib s1_phic s1_phir
++ s1_pd_buf s1_pd_b s1_phi1_buf s1_phi1_b s1_phi2_buf s1_phi2_b s1_phia_buf s1_phia_dc s1_phib_buf s1_phib_dc s1_phic_buf s1_phic_dc s1_phir_buf whiga_opdrv
 xs1high vdd_s1cmp 0 s1p s1n tapp tapn s1_strobe cmp1 cmp1b whiga_comparator
 xs1low vdd_s1cmp 0 s1p s1n tapn tapp s1_strobe cmp0 cmp0b whiga_comparator
 
 xs2mdac vdd_s2mdac 0 r1p r1n s2sump s2sumn r2p r2n vrefp vrefn vcm vcmi
 + s2_phi1 s2_phi1e s2_phi2 s2_dacp s2_dacn s2_dacz whiga_mdac
 xs2amp vdd_s2amp 0 s2sumn s2sump r2p r2n vcm vcmi ib2
-+ s2_pd_buf s2_pd_b s2_phi1_buf s2_phi1_b s2_phia_buf s2_phia_dc s2_phib_buf s2_phib_dc s2_phic_buf s2_phic_dc s2_phir_buf whiga_opamp
-xs2drv vdd_s2amp 0 pd_a s2_phi1 s2_phia s2_phib s2_phic s2_phir
-+ s2_pd_buf s2_pd_b s2_phi1_buf s2_phi1_b s2_phia_buf s2_phia_dc s2_phib_buf s2_phib_dc s2_phic_buf s2_phic_dc s2_phir_buf whiga_opdrv
++ s2_pd_buf s2_pd_b s2_phi1_buf s2_phi1_b s2_phi2_buf s2_phi2_b s2_phia_buf s2_phia_dc s2_phib_buf s2_phib_dc s2_phic_buf s2_phic_dc s2_phir_buf whiga_opamp
+xs2drv vdd_s2amp 0 pd_a s2_phi1 s2_phi2 s2_phia s2_phib s2_phic s2_phir
++ s2_pd_buf s2_pd_b s2_phi1_buf s2_phi1_b s2_phi2_buf s2_phi2_b s2_phia_buf s2_phia_dc s2_phib_buf s2_phib_dc s2_phic_buf s2_phic_dc s2_phir_buf whiga_opdrv
 xs2high vdd_s2cmp 0 r1p r1n tapp tapn s2_strobe cmp3 cmp3b whiga_comparator
 xs2low vdd_s2cmp 0 r1p r1n tapn tapp s2_strobe cmp2 cmp2b whiga_comparator
 

@@ -55,8 +55,8 @@ xib2 ib2 ib2 vdda vdda sky130_fd_pr__pfet_01v8 W=14.5 L=1 ad=4.205 as=4.205 pd=2
 
 * stage under test
 xmdac vdda 0 inp inn sump sumn outp outn vrefp vrefn vcm vcmi phi1 phi1e phi2 dacp dacn dacz whiga_mdac
-xamp vdda 0 sumn sump outp outn vcm vcmi ibias pd_buf pd_b phi1_buf phi1_b phia_buf phia_dc phib_buf phib_dc phic_buf phic_dc phir_buf whiga_opamp
-xdrv vdda 0 pd phi1 phia phib phic phir pd_buf pd_b phi1_buf phi1_b phia_buf phia_dc phib_buf phib_dc phic_buf phic_dc phir_buf whiga_opdrv
+xamp vdda 0 sumn sump outp outn vcm vcmi ibias pd_buf pd_b phi1_buf phi1_b phi2_buf phi2_b phia_buf phia_dc phib_buf phib_dc phic_buf phic_dc phir_buf whiga_opamp
+xdrv vdda 0 pd phi1 phi2 phia phib phic phir pd_buf pd_b phi1_buf phi1_b phi2_buf phi2_b phia_buf phia_dc phib_buf phib_dc phic_buf phic_dc phir_buf whiga_opdrv
 csump sump 0 10f
 csumn sumn 0 10f
 coutp outp 0 15f

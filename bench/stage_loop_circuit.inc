@@ -52,8 +52,8 @@ vsensn injn ainp dc 0
 iinjn 0 injn dc 0 ac 0
 * op-amp supply through its own source, read by the held-point check
 vamp vdda vdda_amp dc 0
-xamp vdda_amp 0 ainp ainn outp outn vcm vcmi ibias pd_buf pd_b phi1_buf phi1_b phia_buf phia_dc phib_buf phib_dc phic_buf phic_dc phir_buf whiga_opamp
-xdrv vdda 0 pd phi1 phia phib phic phir pd_buf pd_b phi1_buf phi1_b phia_buf phia_dc phib_buf phib_dc phic_buf phic_dc phir_buf whiga_opdrv
+xamp vdda_amp 0 ainp ainn outp outn vcm vcmi ibias pd_buf pd_b phi1_buf phi1_b phi2_buf phi2_b phia_buf phia_dc phib_buf phib_dc phic_buf phic_dc phir_buf whiga_opamp
+xdrv vdda 0 pd phi1 phi2 phia phib phic phir pd_buf pd_b phi1_buf phi1_b phi2_buf phi2_b phia_buf phia_dc phib_buf phib_dc phic_buf phic_dc phir_buf whiga_opdrv
 csump sump 0 10f
 csumn sumn 0 10f
 coutp outp 0 15f

@@ -23,8 +23,8 @@ TRACK_PITCH = 0.7
 SPINE = 0.4        # met3 spine width
 SPINE_PITCH = 1.6
 
-PORTS = ("VDDA VSSA INP INN OUTP OUTN VCM VCMI IBIAS PD PD_B PHI1 PHI1_B PHIA "
-         "PHIA_DC PHIB PHIB_DC PHIC PHIC_DC PHIR").split()
+PORTS = ("VDDA VSSA INP INN OUTP OUTN VCM VCMI IBIAS PD PD_B PHI1 PHI1_B PHI2 PHI2_B "
+         "PHIA PHIA_DC PHIB PHIB_DC PHIC PHIC_DC PHIR").split()
 
 cell = gdstk.Cell("whiga_opamp")
 
@@ -202,7 +202,7 @@ def draw():
     caps = [
         ("XCHAP", 5, 5, "gap", "VSSA"), ("XCHBP", 5, 5, "gbp", "VSSA"),
         ("XCHBN", 5, 5, "gbn", "VSSA"), ("XCHAN", 5, 5, "gan", "VSSA"),
-        ("XCSP", 4.8, 4.8, "csp", "csq"), ("XCSN", 4.8, 4.8, "csn", "csr"),
+        ("XCSP", 6.9, 6.9, "csp", "csq"), ("XCSN", 6.9, 6.9, "csn", "csr"),
         ("XCMP", 6.9, 6.9, "OUTP", "vctl"), ("XCMN", 6.9, 6.9, "OUTN", "vctl"),
         ("XCCP", 15.5, 15.5, "OUTP", "zp"), ("XCCN", 15.5, 15.5, "OUTN", "zn"),
     ]
@@ -245,9 +245,9 @@ def draw():
         ("plvt", True, [
             ("tap", "VDDA", 1.0, "VDDA"),
             ("mos", ["OUTP", "csp", "VCM", "csn", "OUTN", "OUTP"],
-             ["PHI1", "PHI1_B", "PHI1_B", "PHI1", "PHI1_B"], 1.0, 0.35, True, "VDDA"),
+             ["PHI2_B", "PHI1_B", "PHI1_B", "PHI2_B", "PHI1_B"], 1.0, 0.35, True, "VDDA"),
             ("mos", ["IBIAS", "csq", "vctl", "csr", "IBIAS"],
-             ["PHI1_B", "PHI1", "PHI1", "PHI1_B"], 1.0, 0.35, True, "VDDA"),
+             ["PHI1_B", "PHI2_B", "PHI2_B", "PHI1_B"], 1.0, 0.35, True, "VDDA"),
             ("mos", ["IBIAS", "VDDA", "vctl"], ["PD_B", "PD_B"], 0.42, 0.15, False, "VDDA"),
             ("mos", ["VDDA", "ncm"], ["vctl"], 7.25, 1.0, False, "VDDA"),
             ("tap", "VDDA", 1.0, "VDDA"),
@@ -267,9 +267,9 @@ def draw():
              ["PHIA", "PHIB", "PHIA", "PHIC_DC", "PHIC", "PHIR", "PHIC", "PHIC_DC", "PHIA", "PHIB", "PHIA"],
              1.0, 0.15, True, ""),
             ("mos", ["OUTP", "OUTN"], ["PHI1"], 1.0, 0.15, True, ""),
-            ("mos", ["OUTP", "csp", "VCM", "csn", "OUTN"], ["PHI1_B", "PHI1", "PHI1", "PHI1_B"],
+            ("mos", ["OUTP", "csp", "VCM", "csn", "OUTN"], ["PHI2", "PHI1", "PHI1", "PHI2"],
              0.5, 0.15, True, ""),
-            ("mos", ["IBIAS", "csq", "vctl", "csr", "IBIAS"], ["PHI1", "PHI1_B", "PHI1_B", "PHI1"],
+            ("mos", ["IBIAS", "csq", "vctl", "csr", "IBIAS"], ["PHI1", "PHI2", "PHI2", "PHI1"],
              0.5, 0.15, True, ""),
             ("mos", ["gap", "gap"], ["PHIA_DC"], 0.5, 0.15, True, ""),
             ("mos", ["gbp", "gbp"], ["PHIB_DC"], 0.5, 0.15, True, ""),

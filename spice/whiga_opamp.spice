@@ -1,5 +1,5 @@
 .subckt whiga_opamp VDDA VSSA INP INN OUTP OUTN VCM VCMI IBIAS
-+ PD PD_B PHI1 PHI1_B PHIA PHIA_DC PHIB PHIB_DC PHIC PHIC_DC PHIR
++ PD PD_B PHI1 PHI1_B PHI2 PHI2_B PHIA PHIA_DC PHIB PHIB_DC PHIC PHIC_DC PHIR
 
 * bias reference and mirrors
 XMPB IBIAS IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=14.5 L=1 ad=4.205 as=4.205 pd=29.58 ps=29.58
@@ -38,10 +38,10 @@ XCMP OUTP vctl sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 MF=1
 * 6.9 x 6.9: about 105 fF, sense capacitor
 XCMN OUTN vctl sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 MF=1
 * 6.9 x 6.9: as XCMP
-XCSP csp csq sky130_fd_pr__cap_mim_m3_1 W=4.8 L=4.8 MF=1
-* 4.8 x 4.8: about 53 fF, refreshed to VCM - V(IBIAS) in phi1
-XCSN csn csr sky130_fd_pr__cap_mim_m3_1 W=4.8 L=4.8 MF=1
-* 4.8 x 4.8: as XCSP
+XCSP csp csq sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 MF=1
+* 6.9 x 6.9: equal to the sense capacitor, so each refresh removes half of a common-mode error
+XCSN csn csr sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 MF=1
+* 6.9 x 6.9: as XCSP
 
 * refresh in phi1
 XTRP1 csp phi1 VCM VSSA sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -62,21 +62,25 @@ XTRN4 csr phi1_b IBIAS VDDA sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.
 * 1/0.35: as XTRP2
 
 * connect in phi2
-XTCP1 csp phi1_b OUTP VSSA sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* The connect gates take phi2, not phi1_b, so they open 12.5 ns before the
+* refresh gates close. Driven from the two ends of one inverter pair, refresh
+* and connect gates switched within an inverter delay of each other, and the
+* settled output common mode sat 30 mV high at ff_hot.
+XTCP1 csp phi2 OUTP VSSA sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * 0.5/0.15: as XTRP1
-XTCP2 csp phi1 OUTP VDDA sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTCP2 csp phi2_b OUTP VDDA sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 1/0.35: as XTRP2
-XTCP3 csq phi1_b vctl VSSA sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XTCP3 csq phi2 vctl VSSA sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * 0.5/0.15: as XTRP1
-XTCP4 csq phi1 vctl VDDA sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTCP4 csq phi2_b vctl VDDA sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 1/0.35: as XTRP2
-XTCN1 csn phi1_b OUTN VSSA sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XTCN1 csn phi2 OUTN VSSA sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * 0.5/0.15: as XTRP1
-XTCN2 csn phi1 OUTN VDDA sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTCN2 csn phi2_b OUTN VDDA sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 1/0.35: as XTRP2
-XTCN3 csr phi1_b vctl VSSA sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XTCN3 csr phi2 vctl VSSA sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * 0.5/0.15: as XTRP1
-XTCN4 csr phi1 vctl VDDA sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTCN4 csr phi2_b vctl VDDA sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 1/0.35: as XTRP2
 
 * VB3 replica

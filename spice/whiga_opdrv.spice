@@ -1,5 +1,5 @@
-.subckt whiga_opdrv VDDA VSSA PD PHI1 PHIA PHIB PHIC PHIR
-+ PD_BUF PD_B PHI1_BUF PHI1_B PHIA_BUF PHIA_DC PHIB_BUF PHIB_DC PHIC_BUF PHIC_DC PHIR_BUF
+.subckt whiga_opdrv VDDA VSSA PD PHI1 PHI2 PHIA PHIB PHIC PHIR
++ PD_BUF PD_B PHI1_BUF PHI1_B PHI2_BUF PHI2_B PHIA_BUF PHIA_DC PHIB_BUF PHIB_DC PHIC_BUF PHIC_DC PHIR_BUF
 
 * Local drivers of whiga_opamp, kept a schematic beside the drawn core.
 * Inverters are 0.42/0.15 NMOS with 0.42/0.15 HVT PMOS. Delay stages use L = 0.5
@@ -17,6 +17,13 @@ XI12 PHI1_B PHI1 VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 ad=0.122 as
 XI13 PHI1_BUF PHI1_B VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XI14 PHI1_BUF PHI1_B VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * 0.42/0.15 with HVT PMOS: second inverter, phi1 buffered
+
+XI21 PHI2_B PHI2 VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XI22 PHI2_B PHI2 VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* 0.42/0.15 with HVT PMOS: minimum inverter, phi2 for the CMFB connect gates
+XI23 PHI2_BUF PHI2_B VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XI24 PHI2_BUF PHI2_B VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* 0.42/0.15 with HVT PMOS: second inverter, phi2 buffered
 
 XIA1 phia_b PHIA VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XIA2 phia_b PHIA VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
