@@ -87,3 +87,78 @@ The plan was read against the specification by reviewers who had no part in it. 
      - high
      - A low-gain inverting stage sits between the switched-capacitor network and the first-stage load gates. It is counted in the current, power-down, wake and common-mode margin budgets.
      - loop bench (cm_pm_deg); cmfb bench (row cmfb_recovery); planted fault that wires the load gates to the CMFB node
+
+Review of the converter on transistors
+--------------------------------------
+
+The landed converter was read at a design review (every leaf netlist, the convert, residue and loop testbenches, the controller, the measurement code, and the figures and CPU times of a clean-clone CI run), and the plan of the drawn core and of the model was read against it. The cases below changed the circuit, the testbenches or the plan. D8 and D10 concern the real-number model and are entered with it. Cases E1 and E2 were found while this work was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 34 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The power row counted VDDA only, while the converter also draws from VREFP, VREFN and VCM, which the testbench supplies.
+     - medium
+     - convert.power_mw is the power delivered by VDDA, VREFP, VREFN and VCM over the 16 steady frames, each share printed. A reference that sinks current counts by magnitude, because its buffer must absorb that power.
+     - pytest with unequal source powers (tests/test_convert.py); power row at tt
+   * - D2
+     - The loop and noise testbenches read device currents by schematic instance names, which the extracted netlist renumbers, and loop.sp held its operating-point section three times (noise.sp a fourth copy).
+     - high
+     - The held operating point is checked by node voltages and by the op-amp's supply current through its own bench source. One section (bench/held_point.inc) serves every sub-phase and the noise testbench. The phase margins moved by 0.005 deg or less at tt and ff_cold.
+     - loop and noise at every corner, on the extracted core
+   * - D3
+     - The text put a one-LSB step at mid-scale down to the circuit. The 16 codes equal an ideal quantiser's codes except at the end inputs, and the endpoint fit through quantised end codes draws the sawtooth.
+     - low
+     - The transfer plot shows the code less the ideal quantiser's code beside the endpoint error, and the README says what the error is. The static linearity at the stages' decision points comes with the model.
+     - tools/plot_convert.py; ideal quantiser case in tests/test_linearity.py
+   * - D4
+     - The residue testbench printed TA and Teff but not the loop gain after one iteration.
+     - low
+     - whiga.residue prints t1_db at the end of phiB, from the same feedback factor.
+     - residue at every corner; known-answer cases in tests/test_residue.py
+   * - D5
+     - Once the op-amp has its layout key, a fault that patches only its schematic changes only the LVS reference.
+     - high
+     - opamp_cmfb_sign patches the schematic and layout/whiga_opamp.py together and rebuilds the GDS. The planted layout fault layout_mirror_unit patches the layout script alone and is caught by LVS.
+     - opamp_cmfb_sign (cmfb_recovery at ff_hot on the drawn core); layout_mirror_unit (lvs)
+   * - D6
+     - Under a layout fault only nets labelled in the top cell can be reached, while the testbenches set or hold inner op-amp nets.
+     - high
+     - Every net of the core, the inner nets that a testbench touches included (vctl, gap, gan, gbp, gbn, xp, xn, vb3, tail), is labelled on metal in the top cell.
+     - residue and loop on the extracted core (the .ic of xamp.vctl shows in the initial solution of the residue log; the held-point check passes only on the held nets)
+   * - D7
+     - The CPU budget could not hold the drawn core and the model's runs.
+     - high
+     - The residue testbench runs at tolerances whose tenfold-tighter rerun still agrees within 0.5 dB, with a step cap of 1 ns. The loop and noise testbenches use KLU and a 1 ns step cap. CI prints the CPU seconds of every run per testbench.
+     - CPU table printed by .ci/run; doc/notes/residue_tolerances.rst, doc/notes/loop_cpu_time.rst
+   * - D9
+     - Repairs that edit whiga_opamp while it is drawn leave the layout behind, and local drivers left inside whiga_opamp would fail LVS.
+     - medium
+     - The local drivers moved into the leaf whiga_opdrv, which stays a schematic, in one commit with every instance line. Every later op-amp change went into the schematic and the layout script in the same commit.
+     - LVS of the core; convert and residue at tt after the move
+   * - D11
+     - The loop testbench's held point was 2.1% off the transient's at ff_hot, and its phiA loop gain read 48.1 dB against the residue testbench's TA of 54.8 dB.
+     - high
+     - The power-down PMOS on vctl leaks 1.58 nA at ff_hot, a 1.6 V drop across the 1 GOhm hold. The holds are now open in ac, stiffer in DC and corrected once for leakage. The two figures agree within 0.3 dB at every corner.
+     - loop and residue at every corner; doc/notes/loop_dc_holds.rst
+   * - D12
+     - The amplification to -0.4 V overshot far more than the one to +0.4 V, most at ss_cold (peak -0.593 V, 56 ns of phiA left).
+     - medium
+     - The overshoot follows the order of the amplifications, not their sign. The next stage's capacitors still carry the previous residue, the first stage overloads and the rising output slews on the fixed PMOS load current. It is not a fault of the op-amp. whiga.residue prints phia_settle_ns and phia_overshoot_mv at every corner.
+     - residue at every corner, on the extracted core; doc/notes/residue_phia_overshoot.rst
+   * - E1
+     - whiga_opamp named the outputs of its phase buffers like its own inputs in lower case. SPICE names are case-blind, so each second inverter drove the op-amp's input and formed a latch with the first.
+     - medium
+     - The buffered phases have names of their own in whiga_opdrv.
+     - doc/notes/opamp_driver_port_case.rst; LVS of the core
+   * - E2
+     - The CMFB refresh and connect gates were driven from the two ends of one inverter pair, and the sampling capacitor was half the sense capacitor. At ff_hot the output common mode settled 20 to 30 mV off and each frame removed only a third of an error. The landed 4.4 mV at 8 us was a decaying error crossing that offset.
+     - high
+     - The connect gates take phi2, 12.5 ns clear of phi1, and the sampling capacitor equals the sense capacitor.
+     - cmfb at ff_hot (row cmfb_recovery), on the drawn core; doc/notes/cmfb_recovery_ff_hot.rst
