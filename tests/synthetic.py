@@ -56,12 +56,14 @@ def residue_phases(swap_bc=False, phia_ns=187.5):
 
 
 def residue_run(path, ta_db=30.0, gain_b_db=30.0, gain_c_db=30.0, ideal=False,
-                swap_bc=False, flip_ve=False, phia_ns=187.5):
+                swap_bc=False, flip_ve=False, phia_ns=187.5, overshoot=(0.0, 0.0), tau=20e-9):
     """Two amplifications (residue +0.4 V and -0.4 V).
 
     The loop gain at the end of phiA is exactly ta_db, and |vE| falls by
-    gain_b_db in phiB and by gain_c_db in phiC, so
-    Teff = (TA + 1) * GB * GC - 1 exactly.
+    gain_b_db in phiB and by gain_c_db in phiC, so T1 = (TA + 1) * GB - 1 and
+    Teff = (TA + 1) * GB * GC - 1 exactly. Each step of vO in phiA may
+    overshoot by the given volts, decaying with tau from the first grid point
+    of the step.
     """
     ns = 1e-9
     phases = residue_phases(swap_bc, phia_ns)
@@ -75,7 +77,7 @@ def residue_run(path, ta_db=30.0, gain_b_db=30.0, gain_c_db=30.0, ideal=False,
     gain_b, gain_c = 10 ** (gain_b_db / 20), 10 ** (gain_c_db / 20)
     vo = np.zeros_like(time)
     ve = np.zeros_like(time)
-    for slot, target in zip(SLOTS, (0.4, -0.4)):
+    for slot, target, excess in zip(SLOTS, (0.4, -0.4), overshoot):
         error_a = 0.0 if ideal else -BETA * target / (ta + 1)
         levels = [(slot + 12.5 * ns, error_a),
                   (slot + 212.5 * ns, error_a / gain_b),
@@ -85,6 +87,9 @@ def residue_run(path, ta_db=30.0, gain_b_db=30.0, gain_c_db=30.0, ideal=False,
             inside = (time >= start + 5 * ns) & (time < end)
             ve[inside] = -error if flip_ve else error
             vo[inside] = target + error / BETA
+            if position == 0 and excess:
+                first = time[inside][0]
+                vo[inside] += math.copysign(excess, target) * np.exp(-(time[inside] - first) / tau)
     columns["vo"] = vo
     columns["ve"] = ve
     write_wrdata(path, columns)

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from whiga import MeasurementError
-from whiga.residue import COLUMNS, analyse_resolution, loop_gain
+from whiga.residue import COLUMNS, analyse_resolution, loop_gain, phia_settling
 from whiga.wrdata import read_wrdata
 
 import synthetic
@@ -20,22 +20,33 @@ def run(tmp_path, name="residue.txt", **options):
 
 def test_ideal_residue_has_infinite_loop_gain(tmp_path):
     data, _ = run(tmp_path, ideal=True)
-    assert loop_gain(data) == (math.inf, math.inf)
+    assert loop_gain(data) == {"teff_db": math.inf, "t1_db": math.inf, "ta_db": math.inf}
 
 
 def test_three_sub_phases_of_30_db(tmp_path):
     data, expected = run(tmp_path)
-    teff, ta = loop_gain(data)
-    assert teff == pytest.approx(20 * math.log10(expected), abs=1e-6)
-    assert teff == pytest.approx(90.0, abs=0.5)
-    assert ta == pytest.approx(30.0, abs=1e-6)
+    gains = loop_gain(data)
+    assert gains["teff_db"] == pytest.approx(20 * math.log10(expected), abs=1e-6)
+    assert gains["teff_db"] == pytest.approx(90.27, abs=0.01)
+    assert gains["t1_db"] == pytest.approx(20 * math.log10((10 ** 1.5 + 1) * 10 ** 1.5 - 1), abs=1e-6)
+    assert gains["t1_db"] == pytest.approx(60.26, abs=0.01)
+    assert gains["ta_db"] == pytest.approx(30.0, abs=1e-6)
 
 
 def test_half_the_gain_in_phic_reads_six_db_less(tmp_path):
     data, expected = run(tmp_path, gain_c_db=30.0 - 20 * math.log10(2))
-    teff, _ = loop_gain(data)
-    assert teff == pytest.approx(20 * math.log10(expected), abs=1e-6)
-    assert teff == pytest.approx(84.3, abs=0.1)
+    gains = loop_gain(data)
+    assert gains["teff_db"] == pytest.approx(20 * math.log10(expected), abs=1e-6)
+    assert gains["teff_db"] == pytest.approx(84.3, abs=0.1)
+    assert gains["t1_db"] == pytest.approx(60.26, abs=0.01)
+
+
+@pytest.mark.parametrize("gain_b_db, t1_db", [(20.0, 50.24), (40.0, 70.27)])
+def test_t1_follows_the_gain_of_phib(tmp_path, gain_b_db, t1_db):
+    data, _ = run(tmp_path, gain_b_db=gain_b_db)
+    gains = loop_gain(data)
+    assert gains["t1_db"] == pytest.approx(t1_db, abs=0.01)
+    assert gains["ta_db"] == pytest.approx(30.0, abs=1e-6)
 
 
 def test_swapped_phib_and_phic_fail(tmp_path):
@@ -70,6 +81,22 @@ def test_short_phia_fails(tmp_path):
         loop_gain(data)
 
 
+@pytest.mark.parametrize("overshoot", [(0.02, 0.1), (0.1, 0.02)])
+def test_phia_settling_reads_the_worse_step(tmp_path, overshoot):
+    data, _ = run(tmp_path, overshoot=overshoot, tau=20e-9)
+    settle_ns, overshoot_mv = phia_settling(data)
+    # the step starts on the first 1 ns grid point after phiA's start plus 5 ns
+    assert settle_ns == pytest.approx(5.5 + 20 * math.log(100), abs=0.3)
+    assert overshoot_mv == pytest.approx(100.0, abs=0.05)
+
+
+def test_phia_settling_without_overshoot(tmp_path):
+    data, _ = run(tmp_path)
+    settle_ns, overshoot_mv = phia_settling(data)
+    assert settle_ns == pytest.approx(5.0, abs=0.6)
+    assert overshoot_mv == 0.0
+
+
 def test_runs_that_agree(tmp_path):
     synthetic.residue_run(tmp_path / "residue.txt")
     synthetic.residue_run(tmp_path / "residue_tight.txt", gain_c_db=30.3)
@@ -97,7 +124,10 @@ def test_post_script_prints_figures(tmp_path):
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(figures["teff_db"]) == pytest.approx(90.27, abs=0.01)
+    assert float(figures["t1_db"]) == pytest.approx(60.26, abs=0.01)
     assert float(figures["ta_db"]) == pytest.approx(30.0, abs=0.01)
+    assert float(figures["phia_settle_ns"]) == pytest.approx(5.0, abs=0.6)
+    assert float(figures["phia_overshoot_mv"]) == 0.0
 
 
 def test_post_script_prints_the_agreement(tmp_path):
@@ -131,5 +161,14 @@ def test_post_script_fails_on_a_garbled_file(tmp_path):
     lines[500] = lines[500][:30]
     (tmp_path / "residue_tight.txt").write_text("\n".join(lines) + "\n")
     result = post(tmp_path, "--tight")
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_post_script_fails_on_a_truncated_run(tmp_path):
+    synthetic.residue_run(tmp_path / "residue.txt")
+    lines = (tmp_path / "residue.txt").read_text().splitlines()
+    (tmp_path / "residue.txt").write_text("\n".join(lines[:1500]) + "\n")
+    result = post(tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""

@@ -26,6 +26,9 @@ GUARD_NS = 0.3
 # least fall of |dvE| from one sample to the next
 STEP_DB = 15.0
 
+# band around the end-of-phiA value in which vO counts as settled
+SETTLE_V = 1e-3
+
 
 def _threshold(values, name):
     low, high = float(np.min(values)), float(np.max(values))
@@ -42,8 +45,9 @@ def _check(width, nominal, name):
 def amplification_samples(data):
     """Read the phase edges and return the sample times of each amplification.
 
-    Each amplification gives (end of phiA, end of phiB, phiC sample), the
-    last being the falling edge of the next stage's phi1e inside phiC.
+    Each amplification gives (start of phiA, end of phiA, end of phiB, phiC
+    sample), the last being the falling edge of the next stage's phi1e inside
+    phiC.
     """
     time = data["time"]
     edges = {name: pulses(time, data[name], _threshold(data[name], name))
@@ -89,7 +93,7 @@ def amplification_samples(data):
             raise MeasurementError(f"no falling edge of phi1e_next inside phiC in the {label}")
 
         guard = GUARD_NS * 1e-9
-        samples.append((a_end - guard, b_end - guard, inside[0] - guard))
+        samples.append((a_start, a_end - guard, b_end - guard, inside[0] - guard))
     return samples
 
 
@@ -98,12 +102,14 @@ def _db(ratio):
 
 
 def loop_gain(data):
-    """Return (teff_db, ta_db) from the two amplifications in one run.
+    """Return the loop gains in dB: teff_db, t1_db after one iteration, ta_db.
 
-    dvX is the first amplification's value less the second's. With
-    beta = (dvE_A - dvE_C) / (dvO_A - dvO_C), Teff = |beta dvO_C / dvE_C| and
-    TA = |beta dvO_A / dvE_A|. An ideal residue, whose summing-node
-    difference is exactly zero, has infinite loop gain and returns inf.
+    dvX is the first amplification's value less the second's, sampled at the
+    end of phiA (A), the end of phiB (B) and in phiC (C). With
+    beta = (dvE_A - dvE_C) / (dvO_A - dvO_C), the loop gain at each sample is
+    |beta dvO / dvE|: TA at A, T1 at B and Teff at C. An ideal residue, whose
+    summing-node difference is exactly zero, has infinite loop gain and
+    returns inf.
     """
     time, vo, ve = data["time"], data["vo"], data["ve"]
     first, second = amplification_samples(data)
@@ -111,43 +117,71 @@ def loop_gain(data):
     def difference(values, which):
         return value_at(time, values, first[which]) - value_at(time, values, second[which])
 
-    dvo_a, dvo_c = difference(vo, 0), difference(vo, 2)
-    dve_a, dve_b, dve_c = difference(ve, 0), difference(ve, 1), difference(ve, 2)
+    dvo = [difference(vo, which) for which in (1, 2, 3)]
+    dve = [difference(ve, which) for which in (1, 2, 3)]
 
     step = 10.0 ** (STEP_DB / 20.0)
-    for earlier, later, name in ((dve_a, dve_b, "end of phiA to end of phiB"),
-                                 (dve_b, dve_c, "end of phiB to the phiC sample")):
+    for earlier, later, name in ((dve[0], dve[1], "end of phiA to end of phiB"),
+                                 (dve[1], dve[2], "end of phiB to the phiC sample")):
         if later != 0.0 and abs(earlier) < step * abs(later):
             raise MeasurementError(
                 f"|dvE| falls only {_db(abs(earlier) / abs(later)):.1f} dB from {name}, "
                 f"at least {STEP_DB} dB needed")
 
-    teff = math.inf if dve_c == 0.0 else None
-    ta = math.inf if dve_a == 0.0 else None
-    if teff is None or ta is None:
-        if dvo_a == dvo_c:
+    gains = [math.inf if error == 0.0 else None for error in dve]
+    if None in gains:
+        if dvo[0] == dvo[2]:
             raise MeasurementError("vO did not move from the end of phiA to phiC, beta is undefined")
-        beta = (dve_a - dve_c) / (dvo_a - dvo_c)
+        beta = (dve[0] - dve[2]) / (dvo[0] - dvo[2])
         if not 0.0 < beta < 1.0:
             raise MeasurementError(
                 f"feedback factor {beta:.4g} outside 0 to 1, check the polarity of vO and vE")
-        if teff is None:
-            teff = abs(beta * dvo_c / dve_c)
-        if ta is None:
-            ta = abs(beta * dvo_a / dve_a)
-    return _db(teff), _db(ta)
+        gains = [abs(beta * output / error) if gain is None else gain
+                 for gain, output, error in zip(gains, dvo, dve)]
+    ta, t1, teff = gains
+    return {"teff_db": _db(teff), "t1_db": _db(t1), "ta_db": _db(ta)}
+
+
+def phia_settling(data):
+    """Return (settle_ns, overshoot_mv), the worse of the two amplifications.
+
+    settle_ns is the time from the start of phiA after which vO stays within
+    SETTLE_V of its end-of-phiA value. overshoot_mv is the largest excursion
+    of vO past that value in the direction of the step.
+    """
+    time, vo = data["time"], data["vo"]
+    settle, overshoot = [], []
+    for start, end, _, _ in amplification_samples(data):
+        final = value_at(time, vo, end)
+        step = final - value_at(time, vo, start)
+        if abs(step) < 10 * SETTLE_V:
+            raise MeasurementError(
+                f"vO moves only {step * 1e3:.3g} mV in the phiA starting at {start * 1e9:.1f} ns")
+        inside = (time >= start) & (time <= end)
+        span_t = np.concatenate(([start], time[inside], [end]))
+        span_v = np.concatenate(([value_at(time, vo, start)], vo[inside], [final]))
+        last = np.nonzero(np.abs(span_v - final) > SETTLE_V)[0][-1]
+        # crossing into the band, interpolated between the last sample outside and the next
+        edge = final + math.copysign(SETTLE_V, span_v[last] - final)
+        fraction = (span_v[last] - edge) / (span_v[last] - span_v[last + 1])
+        settled = span_t[last] + fraction * (span_t[last + 1] - span_t[last])
+        settle.append((settled - start) * 1e9)
+        overshoot.append(max(0.0, float(np.max((span_v - final) * math.copysign(1.0, step)))) * 1e3)
+    return max(settle), max(overshoot)
 
 
 def analyse(folder):
-    """Teff and TA of the run in residue.txt."""
-    teff, ta = loop_gain(read_wrdata(os.path.join(folder, "residue.txt"), COLUMNS))
-    return {"teff_db": teff, "ta_db": ta}
+    """Loop gains and phiA settling of the run in residue.txt."""
+    data = read_wrdata(os.path.join(folder, "residue.txt"), COLUMNS)
+    figures = loop_gain(data)
+    figures["phia_settle_ns"], figures["phia_overshoot_mv"] = phia_settling(data)
+    return figures
 
 
 def analyse_resolution(folder):
     """Teff of residue.txt against the run at ten times tighter tolerances."""
-    teff, _ = loop_gain(read_wrdata(os.path.join(folder, "residue.txt"), COLUMNS))
-    teff_tight, _ = loop_gain(read_wrdata(os.path.join(folder, "residue_tight.txt"), COLUMNS))
+    teff = loop_gain(read_wrdata(os.path.join(folder, "residue.txt"), COLUMNS))["teff_db"]
+    teff_tight = loop_gain(read_wrdata(os.path.join(folder, "residue_tight.txt"), COLUMNS))["teff_db"]
     agreement = 0.0 if teff == teff_tight else abs(teff - teff_tight)
     return {"teff_db": teff, "teff_tight_db": teff_tight, "agreement_db": agreement}
 
