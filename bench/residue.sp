@@ -8,8 +8,8 @@ set wr_singlescale
 set wr_vecnames
 save phi2 phia phib phic phir nphi1e outp outn sump sumn
 
-option reltol=1e-6 vntol=1e-12 abstol=1e-18 chgtol=1e-18 method=gear klu
-tran 0.1n 1310n
+option reltol=$&reltol_run vntol=$&vntol_run abstol=$&abstol_run chgtol=$&chgtol_run method=gear klu
+tran $&step_run 1310n
 * PHIA also covers phi1; the sub-phase phiA is its part inside phi2
 let phia = v(phia)*v(phi2)/vecmax(v(phi2))
 let phib = v(phib)
@@ -23,6 +23,7 @@ meas tran vo_a find vo at=499n
 meas tran vo_c find vo at=687n
 echo "vo_end_a = $&vo_a"
 echo "vo_end_c = $&vo_c"
+shell sh $ROOT/bench/cpu_seconds.sh
 .endc
 
 .end

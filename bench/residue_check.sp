@@ -8,8 +8,8 @@ set wr_singlescale
 set wr_vecnames
 save phi2 phia phib phic phir nphi1e outp outn sump sumn
 
-option reltol=1e-6 vntol=1e-12 abstol=1e-18 chgtol=1e-18 method=gear klu
-tran 0.1n 1310n
+option reltol=$&reltol_run vntol=$&vntol_run abstol=$&abstol_run chgtol=$&chgtol_run method=gear klu
+tran $&step_run 1310n
 * PHIA also covers phi1; the sub-phase phiA is its part inside phi2
 let phia = v(phia)*v(phi2)/vecmax(v(phi2))
 let phib = v(phib)
@@ -23,8 +23,15 @@ meas tran vo_a find vo at=499n
 meas tran vo_c find vo at=687n
 echo "vo_end_a = $&vo_a"
 echo "vo_end_c = $&vo_c"
-option reltol=1e-7 vntol=1e-13 abstol=1e-19 chgtol=1e-19 method=gear klu
-tran 0.1n 1310n
+
+* every tolerance and the step cap a tenth of the run above
+let reltol_tight = reltol_run / 10
+let vntol_tight = vntol_run / 10
+let abstol_tight = abstol_run / 10
+let chgtol_tight = chgtol_run / 10
+let step_tight = step_run / 10
+option reltol=$&reltol_tight vntol=$&vntol_tight abstol=$&abstol_tight chgtol=$&chgtol_tight method=gear klu
+tran $&step_tight 1310n
 let phia = v(phia)*v(phi2)/vecmax(v(phi2))
 let phib = v(phib)
 let phic = v(phic)
@@ -33,6 +40,7 @@ let phi1e_next = v(nphi1e)
 let vo = v(outp) - v(outn)
 let ve = v(sump) - v(sumn)
 wrdata residue_tight.txt phia phib phic phir phi1e_next vo ve
+shell sh $ROOT/bench/cpu_seconds.sh
 .endc
 
 .end

@@ -73,3 +73,14 @@ xnlow vdda 0 outp outn tapn tapp pd ncmpl ncmplb whiga_comparator
 
 .ic v(outp)=0.9 v(outn)=0.9 v(xamp.vctl)={vdd-1.14}
 
+
+* tolerances and step cap of the residue run
+* residue_check runs again at exactly a tenth of each. Values stay literal here,
+* because ngspice reads a dollar sign in an included file as a comment.
+.control
+let reltol_run = 1e-5
+let vntol_run = 1e-11
+let abstol_run = 1e-17
+let chgtol_run = 1e-17
+let step_run = 1n
+.endc
