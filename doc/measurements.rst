@@ -35,10 +35,12 @@ python3 -m whiga.residue reads residue.txt (columns time, phia, phib, phic, phir
 vO and vE are taken 0.3 ns before the end of phiA, the end of phiB and the falling edge of phi1e_next, ahead of the 200 ps control edges. With dvX the first amplification's value less the second's:
 
 * beta = (dvE_A - dvE_C) / (dvO_A - dvO_C), which must lie between 0 and 1 (otherwise the polarity of vO or vE is wrong);
-* teff_db = 20 log10 |beta dvO_C / dvE_C| and ta_db = 20 log10 |beta dvO_A / dvE_A|;
+* teff_db = 20 log10 |beta dvO_C / dvE_C|, t1_db = 20 log10 |beta dvO_B / dvE_B| (loop gain after one iteration) and ta_db = 20 log10 |beta dvO_A / dvE_A|;
 * |dvE| must fall at least 15 dB from the end of phiA to the end of phiB and again to the phiC sample, so a lost or swapped iteration fails;
 
-python3 -m whiga.residue --tight, the post script of the residue_check bench, also reads residue_tight.txt, the same amplifications at ten times tighter tolerances, and prints teff_db, teff_tight_db and their difference agreement_db, which the row residue_resolution holds to 0.5 dB.
+The same script prints the settling of vO in phiA. phia_settle_ns is the time from the start of phiA after which vO stays within 1 mV of its value at the end of phiA, and phia_overshoot_mv the largest excursion of vO past that value in the direction of the step. Both are the worse of the two amplifications, and 187.5 ns less phia_settle_ns is the time left in phiA.
+
+python3 -m whiga.residue --tight, the post script of the residue_check bench, also reads residue_tight.txt, the same amplifications with every tolerance and the step cap at a tenth, and prints teff_db, teff_tight_db and their difference agreement_db, which the row residue_resolution holds to 0.5 dB.
 
 A summing-node difference of exactly zero, as from an ideal 2x residue, means infinite loop gain: the figure is inf and the fall test passes for that step. Because beta, dvO and dvE enter as ratios, Teff does not depend on the scale of the vO and vE probes.
 
