@@ -69,8 +69,10 @@ xadc vdda 0 vinp vinn vrefp vrefn vcm pd_a sela
 
 .control
 set num_threads=1
-* XSPICE devices cut trtol to 1, and it stays there: at trtol 7 codes moved by
-* one at ss_cold (doc/notes/convert_cpu_time.rst).
+* XSPICE devices cut trtol to 1; 2 costs a third less at tt and ff_hot with
+* the codes kept but for inputs near a code edge, while 7 moved codes by one at
+* ss_cold (doc/notes/convert_cpu_time.rst).
+set xtrtol=2
 * The step cap of 2.5 ns is also the d_cosim delay in whiga_ctrl.inc.
 tran 2.5n 74.2u
 

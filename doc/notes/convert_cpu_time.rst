@@ -31,3 +31,87 @@ The event clock with xtrtol 7 and KLU then went through a clean-clone CI run (co
 The convert deck runs with the event clock and KLU, trtol 1 and no bypass. The residue and residue_check decks take KLU (264 s against 315 s for the residue deck at tt, the same vo_end_a and vo_end_c to six digits).
 
 In the clean-clone CI run of commit a47d33f (this deck: event clock, KLU, trtol 1) the eight convert runs took 1028 to 1310 CPU-seconds each side by side on eight cores (1039 at tt, 1310 at ff_cold), within the plan's 15 CPU-minutes only for a run alone. ss_cold, ss_hot and ff_cold gave the codes of the 714cf83 run; tt moved the last input from 999 to 998 and ff_hot two inputs by one, and every convert row held. The whole .ci/run took 3323 s. Its runs add up to about 310 run-minutes (convert 147, residue 88, residue_check 39, loop 18, noise 14, the rest 4), so a two-core CI would still exceed its 120 minutes.
+
+trtol 2
+-------
+
+Runs on 2026-12-21 at commit aa140af, whose convert deck is that of a47d33f, each beside one other run of ours and the runs of other worktrees. Through signoff sim the deck took 898 CPU-seconds at tt and 812 at ss_cold.
+
+A 6 us cut of the tt deck (wake sequence and the first frame) took 84 s and 10257 time points. In the steady frames there were about 25 points a clock period: 10 from the 2.5 ns step cap, about 11 at the two instants 2.5 ns after each clock edge where the controller's outputs move, and the rest spread over the period. The 2 us wake had twice that density. The step cap cannot rise alone, because it must not exceed the d_cosim delay (Time reversal between ngspice and Icarus, Fix). Throw-away 6 us cuts of the same deck with one setting changed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - CPU-s
+     - points
+   * - as it is (trtol 1)
+     - 84
+     - 10257
+   * - ``set xtrtol=2``
+     - 68
+     - 8360
+   * - ``set xtrtol=3``
+     - 65
+     - 7573
+   * - chgtol 1e-13 (default 1e-14)
+     - 63
+     - 5985
+
+Whole runs of the decks that signoff wrote, codes against the run of the deck as it is at the same corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - corner
+     - CPU-s
+     - codes moved
+     - code_error_lsb
+     - power_mw
+   * - as it is
+     - tt
+     - 898
+     -
+     - 0.9342
+     - 0.741
+   * - chgtol 1e-13
+     - tt
+     - 514
+     - 8 of 18 by one (25, 90, 155, 544, 609 and 674 up, 415 down, 998 up)
+     - 1.197
+     - 0.7414
+   * - ``set xtrtol=2``
+     - tt
+     - 632
+     - the last input, 998 to 999
+     - 0.467
+     - 0.7414
+   * - as it is
+     - ss_cold
+     - 812
+     -
+     - 0.467
+     - 0.4318
+   * - ``set xtrtol=2``
+     - ss_cold
+     - 684
+     - none
+     - 0.4685
+     - 0.4392
+   * - as it is
+     - ff_hot
+     - 962
+     -
+     - 0.5997
+     - 1.239
+   * - ``set xtrtol=2``
+     - ff_hot
+     - 646
+     - -0.114 V, 414 to 415
+     - 0.4689
+     - 1.24
+
+chgtol 1e-13 was dropped. The last input (+0.570 V) lies 0.1 LSB below an edge of the ideal quantiser, and its code has moved between 998 and 999 between earlier CI runs (Where the time went, above), so its move at tt counts as an input near a code edge. The input of -0.114 V lies 0.22 LSB above an edge of the ideal quantiser, and the same deck gives 415 for it at tt, so its move at ff_hot is read the same way.
+
+The convert deck now sets ``set xtrtol=2``, 30% less CPU time at tt, 16% at ss_cold and 33% at ff_hot. Power moved by 0.05% at tt and 1.7% at ss_cold, where no row holds it. ss_hot, ff_cold and the mismatch samples were not run at trtol 2 before the change.

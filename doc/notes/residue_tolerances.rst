@@ -139,6 +139,41 @@ repeats the former deck.
      -
      -
 
+The other corners at the kept setting, through signoff sim on the same day and
+commit (ss_cold before is a throw-away run of the former deck):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - cpu_s
+     - Teff (dB)
+     - T1 (dB)
+     - TA (dB)
+     - phia_settle_ns
+   * - ss_cold
+     - 70
+     - 120.2 (119.96 before)
+     - 89.11 (89.00 before)
+     - 56.90 (56.90 before)
+     - 131.2
+   * - ff_hot
+     - 77
+     - 110.0
+     - 90.40
+     - 54.77
+     - 33.9
+   * - ff_cold
+     - 69
+     - 117.1
+     - 90.64
+     - 57.48
+     - 51.2
+
+At ss_cold Teff moved 0.24 dB with the tolerances, more than at tt and ss_hot,
+where the row residue_resolution holds it. There dvE at the phiC sample is
+0.32 uV, the least of all corners (0.47 uV at tt, 1.3 uV at ss_hot).
+
 The wake before the sampling phi1 now holds 13% of the 12204 time points of
 the run at tt. It was measured but not shortened. In a run at ss_cold the output common
 mode at the end of phiA was 0.868 V in the first amplification and 0.879 V in
