@@ -111,7 +111,19 @@ Whole runs of the decks that signoff wrote, codes against the run of the deck as
      - -0.114 V, 414 to 415
      - 0.4689
      - 1.24
+   * - as it is
+     - ss_hot
+     - 783
+     -
+     - 0.4658
+     - 0.6304
+   * - ``set xtrtol=2``
+     - ss_hot
+     - 447
+     - none
+     - 0.468
+     - 0.6304
 
 chgtol 1e-13 was dropped. The last input (+0.570 V) lies 0.1 LSB below an edge of the ideal quantiser, and its code has moved between 998 and 999 between earlier CI runs (Where the time went, above), so its move at tt counts as an input near a code edge. The input of -0.114 V lies 0.22 LSB above an edge of the ideal quantiser, and the same deck gives 415 for it at tt, so its move at ff_hot is read the same way.
 
-The convert deck now sets ``set xtrtol=2``, 30% less CPU time at tt, 16% at ss_cold and 33% at ff_hot. Power moved by 0.05% at tt and 1.7% at ss_cold, where no row holds it. ss_hot, ff_cold and the mismatch samples were not run at trtol 2 before the change.
+The convert deck now sets ``set xtrtol=2``, 30% less CPU time at tt, 16% at ss_cold, 33% at ff_hot and 43% at ss_hot (these two runs did not share the machine with the same load). Power moved by 0.05% at tt and 1.7% at ss_cold, where no row holds it. ff_cold and the mismatch samples were not run at trtol 2.
