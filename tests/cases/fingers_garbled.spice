@@ -1,0 +1,5 @@
+* a finger with its body net missing
+.subckt garbled VSS IN OUT
+X0 OUT IN VSS VSS sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15
+X1 OUT IN VSS sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15
+.ends garbled
