@@ -5,13 +5,14 @@ BENCHES := convert residue loop startup pd noise cmfb comparator logic
 VVP := build/whiga_ctrl_cosim.vvp
 CLOCK := build/clock_40mhz.txt
 GDS := build/gds/whiga_opamp.gds
+MERGED := build/extracted/whiga_opamp_merged.spice
 
-.PHONY: setup build gds layout typ corners crossings sizing test clean
+.PHONY: setup build gds extracted layout typ corners crossings sizing test clean
 
 setup:
 	bash tools/setup.sh
 
-build: $(VVP) $(CLOCK) $(GDS)
+build: $(VVP) $(CLOCK) $(GDS) $(MERGED)
 
 $(VVP): rtl/whiga_ctrl.sv bench/cosim/whiga_ctrl_cosim.sv
 	mkdir -p build
@@ -31,7 +32,20 @@ gds:
 	mkdir -p build/gds
 	$(PYTHON) layout/whiga_opamp.py $(GDS)
 
-layout: gds
+# the benches simulate signoff's extraction with each device's parallel
+# fingers merged into one instance (signoff/*.toml, extracted). Clearing
+# merged_core makes signoff extract write Magic's netlist, not the merged one.
+EXTRACT = rm -f $(MERGED) && \
+  signoff extract -D merged_core= signoff/core.toml whiga_opamp && \
+  $(PYTHON) tools/merge_fingers.py build/extracted/whiga_opamp.spice $(MERGED)
+
+$(MERGED): $(GDS) spice/whiga_opamp.spice tools/merge_fingers.py
+	$(EXTRACT)
+
+extracted: gds
+	$(EXTRACT)
+
+layout: extracted
 	signoff run signoff/core.toml --only drc,lvs
 	$(PYTHON) tools/plot_layout.py $(GDS) doc/plots/whiga_opamp_layout.png "whiga_opamp, one stage's op-amp core"
 
