@@ -1,5 +1,3 @@
-"""Merge exactly parallel MOS fingers of an extracted netlist into one instance."""
-
 import re
 import sys
 

@@ -95,8 +95,8 @@ fault reaches the simulation. The fault check of signoff/whiga.toml itself,
 which first runs the whole specification on a clean copy, was not run.
 
 layout_mirror_unit draws a layout that does not match the schematic, so signoff
-extract writes no netlist for it. Its build is ``make gds``, which also removes
-the unpatched merged netlist from the copy so that nothing simulates it. LVS
+extract writes no netlist for it. Its build runs ``make gds`` and then removes
+the unpatched merged netlist from the copy, so that nothing simulates it. LVS
 catches the fault on the GDS (XMPO1 at 145/1 and XMPO2 at 87/1 against 116/1),
 and ``signoff run signoff/core.toml --only faults`` passed.
 
