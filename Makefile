@@ -66,12 +66,17 @@ sizing:
 	$(PYTHON) sizing/gmid_tables.py
 	$(PYTHON) sizing/size_opamp.py
 
+# the configurations run side by side, so the drawn core's runs fill the cores
+# that the converter's last runs leave idle; each log is printed when all end
 test: build
 	$(PYTHON) -m pytest -q tests
-	status=0; for config in signoff/*.toml; do \
+	status=0; pids=(); logs=(); for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config || status=1; \
-	done; exit $$status
+	  log=build/$$(basename $$config .toml).signoff.log; logs+=($$log); \
+	  signoff run $$config > $$log 2>&1 & pids+=($$!); \
+	done; \
+	for pid in "$${pids[@]}"; do wait $$pid || status=1; done; \
+	for log in "$${logs[@]}"; do echo "== $$log"; cat $$log; done; exit $$status
 
 clean:
 	rm -rf build spec
