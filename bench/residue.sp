@@ -2,6 +2,14 @@ whiga residue: one stage in phi2 between its input and the next stage
 
 .include $ROOT/bench/residue_circuit.inc
 
+* blocks around the op-amp, from their schematics where a configuration
+* does not supply them
+.include $ROOT/spice/whiga_opdrv.spice
+.include $ROOT/spice/whiga_mdac.spice
+.include $ROOT/spice/whiga_comparator.spice
+.include $ROOT/spice/whiga_ladder.spice
+.include $ROOT/spice/whiga_bias.spice
+
 .control
 set num_threads=1
 set wr_singlescale
