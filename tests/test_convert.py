@@ -141,21 +141,13 @@ def test_post_script_fails_on_a_missing_file(tmp_path):
     assert "convert.txt" in result.stderr
 
 
-def test_post_script_fails_on_a_missing_column(tmp_path):
+@pytest.mark.parametrize("column, garbled", [("energy_vdda", "energy_vdd "),
+                                             ("energy_vcm", "energy_vcx")])
+def test_post_script_fails_on_a_missing_column(tmp_path, column, garbled):
     synthetic.convert_run(tmp_path / "convert.txt", inputs())
-    text = (tmp_path / "convert.txt").read_text().replace("energy_vdda", "energy_vdd ", 1)
+    text = (tmp_path / "convert.txt").read_text().replace(column, garbled, 1)
     (tmp_path / "convert.txt").write_text(text)
     result = post(tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""
-    assert "energy_vdda" in result.stderr
-
-
-def test_post_script_fails_without_a_reference_column(tmp_path):
-    synthetic.convert_run(tmp_path / "convert.txt", inputs())
-    text = (tmp_path / "convert.txt").read_text().replace("energy_vcm", "energy_vcx", 1)
-    (tmp_path / "convert.txt").write_text(text)
-    result = post(tmp_path)
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert "energy_vcm" in result.stderr
+    assert column in result.stderr
