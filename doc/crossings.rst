@@ -168,3 +168,42 @@ the difference was not isolated.
 Every figure holds its row. The common-mode margin at ss_lowrc_cold, 46.4 deg
 against the limit of 45 deg, is the smallest margin of all crossings; it was
 50.9 deg with the first CMFB.
+
+Converter on the extracted core, commits ec194c8 and 92c0c64
+------------------------------------------------------------
+
+The convert testbench at the crossings on the drawn op-amp core, extracted,
+with the CMFB as in the previous section. ss_lowrc_cold, ff_hot_lowv and
+ff_highrc_cold ran at commit ec194c8 on signoff's extraction as it stands,
+sf and fs at commit 92c0c64 on the extraction with merged fingers (the same
+circuit, doc/notes/extracted_netlist_merge.rst), both on 2026-12-21.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - code error (LSB)
+     - wake error (LSB)
+     - power (mW)
+   * - ss_lowrc_cold
+     - 0.4675
+     - 1
+     - 0.714
+   * - ff_hot_lowv
+     - 0.934
+     - 0
+     - 0.777
+   * - ff_highrc_cold
+     - 0.8038
+     - 0
+     - 0.588
+   * - sf
+     - 0.4714
+     - 0
+     - 0.766
+   * - fs
+     - 0.9331
+     - 1
+     - 0.802
+
+Every figure holds its row.

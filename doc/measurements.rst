@@ -11,7 +11,7 @@ whiga.wrdata.read_wrdata returns the asked columns by name, with time. A column 
 Conversion figures
 ------------------
 
-python3 -m whiga.convert reads convert.txt from $SIGNOFF_DIR (columns time, vind, s1_phi1e, valid, code9 to code0, energy, vdda) and prints:
+python3 -m whiga.convert reads convert.txt from $SIGNOFF_DIR (columns time, vind, s1_phi1e, valid, code9 to code0, energy_vdda, energy_vrefp, energy_vrefn, energy_vcm, vdda) and prints:
 
 .. list-table::
    :header-rows: 1
@@ -22,10 +22,12 @@ python3 -m whiga.convert reads convert.txt from $SIGNOFF_DIR (columns time, vind
      - largest absolute deviation of conversions 2 to 17 from the line through the pairs at their lowest and highest input
    * - wake_error_lsb
      - absolute difference of the codes of conversion 1 (after power-down) and conversion 18 (same input)
+   * - power_vdda_mw, power_vrefp_mw, power_vrefn_mw, power_vcm_mw
+     - energy delivered by each source from the valid edge of conversion 1 to that of conversion 17, the 16 frames of the steady conversions, over that time (negative where the source sinks current)
    * - power_mw
-     - energy delivered by the VDDA source from the valid edge of conversion 1 to that of conversion 17, the 16 frames of the steady conversions, over that time
+     - sum of the magnitudes of the four shares, because a reference buffer that sinks current must absorb that power too
 
-The bench integrates the VDDA power into the energy column before it resamples the run onto a 2.5 ns grid, because resampling would miss the current spikes at the clock edges. Each rising edge of valid gives one conversion, and exactly 18 are required. A bit is high above half of vdda at the row where valid rises. The input is vind at the end of the last s1_phi1e pulse longer than 600 ns before that edge, which is the phi1 in which stage 1 tracked the input. The shorter phi1e pulses of slots 2, 4 and 6 sample residues. Codes that fall as the input rises are refused as a swapped input polarity.
+The bench integrates each source's power into its energy column before it resamples the run onto a 2.5 ns grid, because resampling would miss the current spikes at the clock edges. Each rising edge of valid gives one conversion, and exactly 18 are required. A bit is high above half of vdda at the row where valid rises. The input is vind at the end of the last s1_phi1e pulse longer than 600 ns before that edge, which is the phi1 in which stage 1 tracked the input. The shorter phi1e pulses of slots 2, 4 and 6 sample residues. Codes that fall as the input rises are refused as a swapped input polarity.
 
 Effective loop gain
 -------------------

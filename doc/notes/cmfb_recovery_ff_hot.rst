@@ -76,3 +76,16 @@ other simulations on the machine.
 The planted fault opamp_cmfb_sign wires the first-stage load gates to the CMFB
 node in the schematic and the drawn core. Under it the row read 886.6 mV at
 ff_hot, so the row that passes on the clean core now fails under the fault.
+
+Testbenches after the change
+----------------------------
+
+With the connect gates on phi2 the loop testbench refused every run at tt,
+the five corners and the crossings: its wake toggled phi1 alone, so no refresh
+charge reached the sense capacitors, and at the end of phiA the outputs sat at
+0.02 V with the summing nodes at -0.28 V (held-point error 14 mV at tt). The
+controller's wake gives phi2 with DACZ between the phi1 pulses, and the loop
+and residue testbenches now do the same. The loop testbench then gave phase
+margins of 80.8, 81.6 and 86.2 deg and a common-mode margin of 67.5 deg at tt
+on the extracted core (commit 47336a5), and the residue testbench kept Teff
+114.5 dB and TA 56.6 dB at tt (commit fb00524).
