@@ -110,7 +110,7 @@ The landed converter was read at a design review (every leaf netlist, the conver
    * - D2
      - The loop and noise testbenches read device currents by schematic instance names, which the extracted netlist renumbers, and loop.sp held its operating-point section three times (noise.sp a fourth copy).
      - high
-     - The held operating point is checked by node voltages and by the op-amp's supply current through its own bench source. One section (bench/held_point.inc) serves every sub-phase and the noise testbench. The phase margins moved by 0.005 deg or less at tt and ff_cold.
+     - The held operating point is checked by node voltages and by the op-amp's supply current through its own bench source. One section (bench/held_point.inc) serves every sub-phase and the noise testbench. The phase margins moved by 0.005 deg or less at tt and ff_cold (loop runs on the schematic before and after the change, doc/notes/loop_dc_holds.rst).
      - loop and noise at every corner, on the extracted core
    * - D3
      - The text put a one-LSB step at mid-scale down to the circuit. The 16 codes equal an ideal quantiser's codes except at the end inputs, and the endpoint fit through quantised end codes draws the sawtooth.

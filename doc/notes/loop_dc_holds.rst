@@ -147,6 +147,34 @@ gain at the +0.4 V point alone. TB and TC have no transient reference in the
 residue testbench, so t_b_db and t_c_db, which fell by 3 to 6 dB with this
 change, are not yet compared with a transient.
 
+Phase margins
+-------------
+
+The check by node voltages and supply current left the phase margins where
+they were. Margins A, B, C and the common-mode margin in degrees, on the
+schematic with the first CMFB (``signoff sim`` on 2026-12-21, the landed loop
+testbench at commit 58285fc and this testbench at commit 3cb34a8; the landed
+ff_cold figures are those of the CI run of a47d33f):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - landed
+     - this testbench
+   * - tt
+     - 79.2408 / 83.496 / 87.0327 / 67.6009
+     - 79.2421 / 83.4917 / 87.0338 / 67.6015
+   * - ff_cold
+     - 69.978 / 73.583 / 76.947 / 56
+     - 69.9787 / 73.5809 / 76.9493 / 56.0
+   * - ff_hot
+     - 80.8208 / 82.4434 / 85.9331 / 68.118
+     - 80.5986 / 82.1271 / 85.7067 / 68.146
+
+At ff_hot the margins moved by up to 0.32 deg because the held point is now
+right there.
+
 Common-mode loop
 ----------------
 
