@@ -1,7 +1,7 @@
 * operating point of sub-phase $phase (1 phiA, 2 phiB, 3 phiC) held at its end
 * in the transient; needs $tran_plot and $vdd_level, sets $tag and $refused
 set tags = ( a b c )
-set ends = ( 1399n 1499n 1585n )
+set ends = ( 2199n 2299n 2385n )
 set phia_levels = ( $vdd_level 0 0 )
 set phib_levels = ( 0 $vdd_level 0 )
 set phic_levels = ( 0 0 $vdd_level )
@@ -31,7 +31,8 @@ alter vphia dc=$phia_levels[$phase]
 alter vphib dc=$phib_levels[$phase]
 alter vphic dc=$phic_levels[$phase]
 alter vphir dc=0
-alter vdacp dc=$vdd_level
+alter vdacp dc=0
+alter vdacn dc=$vdd_level
 alter vnphi1e dc=$vdd_level
 alter vnphi2 dc=0
 

@@ -13,8 +13,8 @@ whiga loop: phase margins and loop gains of the residue amplifier in each sub-ph
 set num_threads=1
 * a 1 ns step cap moved no margin by more than 0.002 deg against 0.1 ns
 option reltol=1e-5 method=gear klu
-save vdda_src vamp#branch injp injn vinjp#branch vinjn#branch vsensp#branch vsensn#branch outp outn sump sumn xamp.xp xamp.xn xamp.vb3 xamp.tail xamp.gap xamp.gan xamp.gbp xamp.gbn xamp.vctl
-tran 0.1n 1590n 0 1n
+save vdda_src vamp#branch injp injn vinjp#branch vinjn#branch vsensp#branch vsensn#branch outp outn sump sumn xamp.xp xamp.xn xamp.vb3 xamp.tail xamp.gap xamp.gan xamp.gbp xamp.gbn xamp.gcp xamp.gcn xamp.vctl
+tran 0.1n 2390n 0 1n
 set tran_plot = $curplot
 meas tran vdd_level find v(vdda_src) at=1n
 set vdd_level = "$&vdd_level"
@@ -26,6 +26,24 @@ meas tran cm_start_v find vocm at=2n
 meas tran cm_wake_v find vocm at=790n
 echo "cm_start_v = $&cm_start_v"
 echo "cm_wake_v = $&cm_wake_v"
+
+* second-stage gate drives at the sub-phase ends of both amplifications
+* The difference of the two takes the part that is odd in the signal, the
+* one that acts as a gain error. Each drive is referred to MA's at the end of
+* phiA, so it is the share of the output that the device still has to supply.
+let gate_a = v(xamp.gap) - v(xamp.gan)
+let gate_b = v(xamp.gbp) - v(xamp.gbn)
+let gate_c = v(xamp.gcp) - v(xamp.gcn)
+meas tran gate_a_first find gate_a at=1399n
+meas tran gate_b_first find gate_b at=1499n
+meas tran gate_c_first find gate_c at=1585n
+meas tran gate_a_second find gate_a at=2199n
+meas tran gate_b_second find gate_b at=2299n
+meas tran gate_c_second find gate_c at=2385n
+let drive_b = (gate_b_first - gate_b_second)/(gate_a_first - gate_a_second)
+let drive_c = (gate_c_first - gate_c_second)/(gate_a_first - gate_a_second)
+echo "drive_b_ratio = $&drive_b"
+echo "drive_c_ratio = $&drive_c"
 
 set refused = 0
 foreach phase 1 2 3

@@ -23,7 +23,7 @@ set num_threads=1
 * a 1 ns step cap moved no margin by more than 0.002 deg against 0.1 ns
 option reltol=1e-5 method=gear klu
 save vdda_src vamp#branch outp outn sump sumn xamp.xp xamp.xn xamp.vb3 xamp.tail xamp.gap xamp.gan xamp.gbp xamp.gbn xamp.vctl
-tran 0.1n 1590n 0 1n
+tran 0.1n 2390n 0 1n
 set tran_plot = $curplot
 meas tran vdd_level find v(vdda_src) at=1n
 set vdd_level = "$&vdd_level"
