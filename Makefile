@@ -7,7 +7,7 @@ CLOCK := build/clock_40mhz.txt
 GDS := build/gds/whiga_opamp.gds
 MERGED := build/extracted/whiga_opamp_merged.spice
 
-.PHONY: setup build gds extracted layout typ corners crossings sizing test clean
+.PHONY: setup build gds extracted layout typ corners crossings sizing datasheet test clean
 
 setup:
 	bash tools/setup.sh
@@ -65,6 +65,12 @@ crossings: build
 sizing:
 	$(PYTHON) sizing/gmid_tables.py
 	$(PYTHON) sizing/size_opamp.py
+
+# plots, then doc/datasheet.md, from the last signoff run of $(CONFIG)
+RUN := build/signoff/whiga
+datasheet:
+	PYTHONPATH=. $(PYTHON) tools/plot_datasheet.py $(RUN) doc/plots
+	PYTHONPATH=. $(PYTHON) tools/datasheet.py $(RUN) doc/datasheet.md
 
 # the configurations run side by side, so the drawn core's runs fill the cores
 # that the converter's last runs leave idle; each log is printed when all end
