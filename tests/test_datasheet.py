@@ -187,7 +187,7 @@ def test_plots_are_linked_or_said_missing(project):
     text = generate(root=project)
     assert "![INL and DNL from the model](plots/model_inl_dnl.png)" in text
     assert ("Spectrum of a sine from the model: not written yet "
-            "(make model writes plots/model_spectrum.png).") in text
+            "(make model writes doc/plots/model_spectrum.png).") in text
 
 
 def test_blocks_follow_the_configuration(written):

@@ -411,7 +411,7 @@ ADC_PINS = [
 CTRL_PINS = [
     ("clk", "in", "digital, 40 MHz", "Clock, both edges used"),
     ("pd", "in", "digital, asynchronous", "Power-down, active high"),
-    ("start", "in", "digital level", "Conversion request, sampled once a frame"),
+    ("start", "in", "digital level", "Conversion request, read at each frame start"),
     ("ready", "out", "digital", "Wake-up complete, frames running"),
     ("code[9:0]", "out", "digital", "Last conversion result, 1 to 1023, binary with 512 at zero input"),
     ("valid", "out", "digital", "High for one slot (400 ns) when a new code is presented"),
@@ -455,10 +455,11 @@ def markdown_table(header, rows):
 
 
 def plot(plots, relative, name, caption, maker):
+    """A link to plots/name, relative to the datasheet, or a line that says it is missing."""
     path = Path(plots) / name
     if path.is_file():
         return f"![{caption}]({relative}/{name})"
-    return f"{caption}: not written yet ({maker} writes {relative}/{name})."
+    return f"{caption}: not written yet ({maker} writes {PLOTS}/{name})."
 
 
 def render_provenance(origin):
@@ -495,14 +496,14 @@ def render(config, rows, figures, origin, plots, relative):
         "Edit the generator, not this file.*\n")
     add("# WHIGA, 10-bit 250 kS/s algorithmic ADC\n")
     add("WHIGA is a fully differential 10-bit, 250 kS/s algorithmic ADC for SKY130 with 1.8 V "
-        "devices, made for the readout channel of a duty-cycled sensor chip. It draws almost "
-        "nothing in power-down and converts correctly from 2 us after power-down release. Two "
+        "devices, made for the readout channel of a duty-cycled sensor chip. It is powered down "
+        "between bursts and converts correctly from 2 us after power-down release. Two "
         "identical stages pass the residue back and forth. Each has a 1.5-bit sub-converter and "
         "a residue amplifier with iterative gain enhancement as in \"Iterative Gain Enhancement in "
-        "an Algorithmic ADC\" (section II): the second stage of the op-amp is three matched "
+        "an Algorithmic ADC\" (section II). The second stage of its op-amp is three matched "
         "common-source devices MA, MB and MC, held in turn on the sub-phases phiA, phiB and phiC "
-        "of the amplifying phase, so that each later sub-phase corrects what the earlier ones "
-        "left. There is no trim.\n")
+        "of the amplifying phase, and each later sub-phase corrects the error that the earlier "
+        "ones left. There is no trim.\n")
     add(render_provenance(origin) + "\n")
 
     add("## Characteristics\n")
@@ -528,7 +529,7 @@ def render(config, rows, figures, origin, plots, relative):
         simulated = "extracted layout" if cell in drawn else "schematic"
         block_rows.append((cell, BLOCKS[cell], simulated))
     block_rows.append(("whiga_ctrl", "Conversion controller, both clock edges used.",
-                       "RTL in Icarus, co-simulated"))
+                       "RTL, in Icarus through ngspice's d_cosim"))
     add(markdown_table(["Block", "Function", "Simulated from"], block_rows) + "\n")
     add("Schematics are simulated with junction areas and estimated wire loads.\n")
 
@@ -556,18 +557,20 @@ def render(config, rows, figures, origin, plots, relative):
         "each digit being -1, 0 or +1. Comparator offsets up to Vref/4 (150 mV) are corrected by "
         "this redundancy.\n")
     add(markdown_table(["Event", "Time"], [
+        ("Frame start", "rising clock edge that begins slot 9"),
         ("Input sampled (stage 1 phi1e falls)", "787.5 ns after the frame starts"),
         ("code[9:0] loaded", "on the falling clock edge of cycle 15 of slot 8"),
         ("valid rises", "12.5 ns later, 4.0 us after the frame starts"),
         ("valid falls", "one slot (400 ns) later"),
         ("code[9:0] held", "until the next conversion loads it"),
     ]) + "\n")
-    add("start is a level. A frame is a conversion when start was high two rising clock edges "
+    add("start is a level, read through a two-flop synchroniser. A frame is a conversion "
+        "when start was high two rising clock edges "
         "before the frame begins, so start held high gives back-to-back conversions at 250 kS/s. "
         "Frames that are not conversions (idle frames) run all the same and give no code. When "
         "start rises during an idle frame, the frame restarts at slot 9 on the next slot boundary "
         "if start is high at the rising edge that begins cycle 13 of the slot, and otherwise on "
-        "the boundary after. start passes a two-flop synchroniser.\n")
+        "the boundary after.\n")
     add("### Power-down and wake-up\n")
     add("pd is asynchronous. pd = 1 resets the controller without the clock (pd_a = 1, every "
         "other output 0, code included) and switches off the bias, the ladder and both op-amps. "
@@ -589,8 +592,8 @@ def render(config, rows, figures, origin, plots, relative):
         "conversion or not, so both stages keep refreshing their common-mode feedback.\n")
 
     add("## Results\n")
-    add("The rows of the specification hold at these corners, and some of them also over "
-        "fixed-seed mismatch samples at tt:\n")
+    add("The rows of the specification are judged at these corners, and some of them also "
+        "over fixed-seed mismatch samples at tt:\n")
     add(markdown_table(["Corner", "Process", "VDDA (V)", "Temperature (C)", "Resistors and capacitors"],
                        [(corner["name"], corner.get("process", ""), f"{corner['vdd']:g}",
                          f"{corner['temp']:g}", corner.get("res", "typical"))
@@ -648,8 +651,8 @@ def render(config, rows, figures, origin, plots, relative):
     add("These figures are an estimate from .noise, because ngspice has no periodic noise "
         "analysis. The op-amp and the switch resistances of its phi2 network are taken in the "
         "phiC configuration and integrated on the next stage's sampling capacitors. The stage's "
-        "own sampled kT/C comes from 0.6 pF a side. The sum is referred to the input by the "
-        "stage gain of 2.\n")
+        "own sampled kT/C comes from 0.6 pF a side. The noise sampled by the next stage is "
+        "referred to the input by the stage gain of 2 and added in power to the kT/C.\n")
     add(markdown_table(["Corner", "Input-referred (uV rms)", "kT/C (uV rms)",
                "Op-amp and switches, input-referred (uV rms)"],
               [(corner, f"{figures['noise'][corner]['input_noise_uv']:.0f}",
@@ -659,7 +662,7 @@ def render(config, rows, figures, origin, plots, relative):
 
     add("### Offset and gain error\n")
     add("Untrimmed offset and gain error come from the line through the codes of the lowest and "
-        "highest of the 16 DC inputs of each convert run (at 0.95 of full scale), against the "
+        "highest of the 16 DC inputs of each convert run, near the two ends of the range, against the "
         "ideal transfer with code 512 at zero input and 1024 codes over 1.2 V. A positive offset "
         "means codes above the ideal ones, and a positive gain error a transfer steeper than the "
         "ideal one. Note that each end code carries up to 0.5 LSB of quantisation because the "
@@ -702,13 +705,14 @@ CHANGES = [
     ("Resolution and rate",
      "14.9 bits at 3.57 MS/s, a 25 MHz stage clock and 7 stage cycles a conversion (section IV)",
      "10 bits at 250 kS/s, a 40 MHz clock and 160 cycles a conversion, nine residues",
-     "The readout channel needs 10 bits at 250 kS/s, and the long sub-phases settle at the slow "
-     "corner."),
+     "The readout channel needs 10 bits at 250 kS/s. The slower rate leaves each sub-phase "
+     "time to settle at the slow corner."),
     ("Reference and full scale",
      "2.5 V reference scaled 14% above the output range, input range +-2.35 V, about 6% of the "
      "codes never reached (section III-C)",
      "Vref = VREFP - VREFN = 0.6 V, full scale +-Vref, every code from 1 to 1023 reachable",
-     "At 10 bits the 0.6 dB of SNR that reference scaling buys is not needed."),
+     "At 10 bits the 0.6 dB of SNR that reference scaling buys is not needed, and every code "
+     "stays reachable."),
     ("Capacitors",
      "0.5 pF each, four 125 fF MIM units in common centroid, shared and scaled between the two "
      "stages so that all four sample the input (sections III-B, IV)",
@@ -739,7 +743,7 @@ CHANGES = [
      "1.5-bit sub-converter with digital redundancy, circuit not described (section III)",
      "Two StrongARM comparators a stage with input and reference pairs of equal width and an "
      "SR latch, thresholds +-Vref/4 from the ladder taps",
-     "With equal pairs the threshold equals the tap voltage by symmetry. A quarter-width "
+     "With equal pairs the threshold equals the difference of the taps by symmetry. A quarter-width "
      "reference pair moved its threshold to 0.20 to 0.29 V at ss_cold, against the 0.30 V edge "
      "of the redundancy (Design review, case R10)."),
     ("Reference ladder",
@@ -749,14 +753,14 @@ CHANGES = [
      "The equal-pair comparators take their thresholds as voltages. Switching the ladder off "
      "keeps the references' power-down current small."),
     ("Bias and power-down",
-     "Not described, and every gain-enhancement device stays biased in every mode (section IV)",
+     "Not described, and MA, MB and MC stay biased in every iteration mode (section IV)",
      "Self-biased beta multiplier with res_high_po, start-up latch and power-down, two 10 uA "
      "sinks and VCMI = 0.2 V. Power-down switches off the bias, the ladder and both op-amps, and "
      "the drivers use HVT or long PMOS",
      "The sensor chip is duty-cycled, so the converter must draw almost nothing between bursts "
      "and convert within 2 us of waking."),
     ("Wake sequence",
-     "None, the converter runs continuously",
+     "Not described",
      "76 cycles after the synchroniser, with both stages' CMFB refreshed every two cycles, "
      "ready 1925 to 1950 ns after power-down release",
      "Each refresh removes only half of a common-mode error, so the CMFB is refreshed every two "
