@@ -45,6 +45,20 @@ let drive_c = (gate_c_first - gate_c_second)/(gate_a_first - gate_a_second)
 echo "drive_b_ratio = $&drive_b"
 echo "drive_c_ratio = $&drive_c"
 
+* summing-node difference at the end of phiA and 10 ns after each phiR pulse,
+* referred to the end of phiA, where the deficit is 1/(1 + TA)
+let sum_diff = v(sump) - v(sumn)
+meas tran sum_a_first find sum_diff at=1399n
+meas tran sum_b_first find sum_diff at=1435n
+meas tran sum_c_first find sum_diff at=1535n
+meas tran sum_a_second find sum_diff at=2199n
+meas tran sum_b_second find sum_diff at=2235n
+meas tran sum_c_second find sum_diff at=2335n
+let start_b = (sum_b_first - sum_b_second)/(sum_a_first - sum_a_second)
+let start_c = (sum_c_first - sum_c_second)/(sum_a_first - sum_a_second)
+echo "start_b_ratio = $&start_b"
+echo "start_c_ratio = $&start_c"
+
 set refused = 0
 foreach phase 1 2 3
 .include $ROOT/bench/held_point.inc
