@@ -7,7 +7,7 @@ CLOCK := build/clock_40mhz.txt
 GDS := build/gds/whiga_opamp.gds
 MERGED := build/extracted/whiga_opamp_merged.spice
 
-.PHONY: setup build gds extracted layout typ corners crossings sizing test clean
+.PHONY: setup build gds extracted layout typ corners crossings sizing flow test clean
 
 setup:
 	bash tools/setup.sh
@@ -65,6 +65,11 @@ crossings: build
 sizing:
 	$(PYTHON) sizing/gmid_tables.py
 	$(PYTHON) sizing/size_opamp.py
+
+# whiga_ctrl through the stock OpenROAD flow, about six CPU-minutes
+flow:
+	bash flow/run.sh build/flow
+	$(PYTHON) -m whiga.flow build/flow
 
 # the configurations run side by side, so the drawn core's runs fill the cores
 # that the converter's last runs leave idle; each log is printed when all end
