@@ -10,7 +10,8 @@ export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(flow_dir)/whiga_ctrl.sdc
 export ABC_CLOCK_PERIOD_IN_PS = 25000
 
-# slowest and fastest views of the kit around 1.62 to 1.98 V, -40 to 85 C
+# the kit's slowest and fastest views; it has none at 1.98 V, so the fast one
+# is at 1.95 V
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(liberty)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(liberty)/sky130_fd_sc_hd__ff_n40C_1v95.lib
@@ -19,7 +20,7 @@ export HOLD_SLACK_MARGIN = 0.1
 # the tree is built before the ports are budgeted
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(flow_dir)/post_cts.tcl
-export WHIGA_SDC = $(SDC_FILE)
+export WHIGA_SDC = $(flow_dir)/whiga_ctrl.sdc
 
 # floorplan
 export CORE_UTILIZATION = 35
