@@ -4,7 +4,7 @@ liberty := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export DESIGN_NAME = whiga_ctrl
 export PLATFORM = sky130hd
 
-# Yosys's own Verilog reader stops at the functions of the controller
+# Yosys's own Verilog reader takes no return statement in a function
 export VERILOG_FILES = $(abspath $(flow_dir)/../rtl/whiga_ctrl.sv)
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(flow_dir)/whiga_ctrl.sdc
