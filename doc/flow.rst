@@ -28,7 +28,7 @@ Settings
      - The stock metrics give one worst slack over both corners. The hook adds the worst setup and hold slack of each corner to the final metrics (finish__timing__setup__ws__corner:slow and the like).
    * - CORE_UTILIZATION, PLACE_DENSITY
      - 35%, 0.6
-     - The die is 116.4 um square and the router closes in four iterations.
+     - A small die (116.4 um square), on which the router still closes in four iterations.
    * - NUM_CORES
      - 2
      - The flow runs beside the transistor benches in CI.

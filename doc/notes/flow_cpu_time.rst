@@ -40,7 +40,7 @@ work.
      - not read
 
 The placed tree, the routed layout and every figure of the first two runs are
-the same (the flow writes the same database at every stage).
+the same (the databases of every stage have the same checksums).
 
 Attempts
 --------
