@@ -6,17 +6,31 @@ VVP := build/whiga_ctrl_cosim.vvp
 CLOCK := build/clock_40mhz.txt
 GDS := build/gds/whiga_opamp.gds
 MERGED := build/extracted/whiga_opamp_merged.spice
+MODEL := build/model/tb_whiga_model
+MODEL_SOURCES := model/lint.vlt model/whiga_model_pkg.sv rtl/whiga_ctrl.sv \
+  model/whiga_stage_model.sv model/whiga_adc_model.sv model/tb_whiga_model.sv
 
-.PHONY: setup build gds extracted layout typ corners crossings sizing test clean
+.PHONY: setup build gds extracted layout typ corners crossings sizing model-check test clean
 
 setup:
 	bash tools/setup.sh
 
-build: $(VVP) $(CLOCK) $(GDS) $(MERGED)
+build: $(VVP) $(CLOCK) $(GDS) $(MERGED) $(MODEL)
 
 $(VVP): rtl/whiga_ctrl.sv bench/cosim/whiga_ctrl_cosim.sv
 	mkdir -p build
 	iverilog -g2012 -s whiga_ctrl_cosim -o $@ $^
+
+# the real-number model's harness; Verilator's own C++ flags (-Os), never
+# -march=native
+$(MODEL): $(MODEL_SOURCES)
+	mkdir -p build/model
+	verilator --binary --timing --no-sched-zero-delay -j 2 --Mdir build/model/obj \
+	  -o ../tb_whiga_model --top-module tb_whiga_model $(MODEL_SOURCES)
+
+# the model on ideal parameters: SNDR near 61 dB, INL and DNL near zero
+model-check: $(MODEL)
+	$(PYTHON) -m whiga.model tests/cases/model_ideal.params build/model/ideal --plots build/model/ideal
 
 # the convert bench's master clock as d_source events (generated, not committed)
 $(CLOCK): whiga/clock.py

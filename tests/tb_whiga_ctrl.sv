@@ -1,12 +1,9 @@
 `timescale 1ns/1ps
 
 module tb_whiga_ctrl;
+  import whiga_model_pkg::*;
 
   localparam real HALF = 12.5;
-  localparam real VREF = 0.6;
-
-  localparam int PHI1 = 0, PHI1E = 1, PHI2 = 2, PHIA = 3, PHIB = 4, PHIC = 5,
-                 PHIR = 6, DACP = 7, DACN = 8, DACZ = 9, STROBE = 10;
 
   localparam int OFF = 0, WAKE = 1, RUN = 2;
 
@@ -14,7 +11,7 @@ module tb_whiga_ctrl;
   logic        clock_on = 1'b1;
   logic        pd = 1'b0;
   logic        start = 1'b0;
-  logic [3:0]  cmp = 4'b0000;
+  logic [3:0]  cmp;
   logic [10:0] phases_s1, phases_s2;
   logic        sela, pd_a, ready, valid;
   logic [9:0]  code;
@@ -313,46 +310,80 @@ module tb_whiga_ctrl;
   always @(phases_s1) begin measure(0, phases_s1, last_s1); last_s1 = phases_s1; end
   always @(phases_s2) begin measure(1, phases_s2, last_s2); last_s2 = phases_s2; end
 
-  // behavioural stages and comparators
+  // stages and comparators of the model, or digit patterns on cmp
 
   bit     use_model = 1;
   real    vin = 0.0;
-  real    held[2] = '{0.0, 0.0};
-  real    residue[2] = '{0.0, 0.0};
   int     expected_code = -1;
+  int     expected_digits = -1;
+  real    expected_input = 0.0;
+  bit     expected_offsets = 0;
+  bit     offsets_on = 0;
   int     pattern[9];
+  logic [3:0] model_cmp;
+  logic [3:0] pattern_cmp = 4'b0000;
+  wave_t  input_s1, residue_s1, residue_s2;
 
-  function automatic real stage_input(input int s);
-    if (s == 0) return sela ? vin : residue[1];
-    return residue[0];
+  initial load_parameters();
+
+  assign input_s1 = sela ? steady_wave(vin) : residue_s2;
+
+  whiga_stage_model #(.STAGE(1)) stage1 (
+    .phases(phases_s1), .source(input_s1), .residue(residue_s1),
+    .high(model_cmp[1]), .low(model_cmp[0]), .sampled_teff()
+  );
+  whiga_stage_model #(.STAGE(2)) stage2 (
+    .phases(phases_s2), .source(residue_s1), .residue(residue_s2),
+    .high(model_cmp[3]), .low(model_cmp[2]), .sampled_teff()
+  );
+
+  assign cmp = use_model ? model_cmp : pattern_cmp;
+
+  // the ideal converter: gain 2, thresholds at +-vref/4, digits d1 to d9
+  // packed in base 3 so that they can be compared with the controller's
+  function automatic int ideal_digits(input real v);
+    real r;
+    int  word, d;
+    r = v;
+    word = 0;
+    for (int i = 0; i < 9; i++) begin
+      d = r > vref / 4 ? 1 : (r > -vref / 4 ? 0 : -1);
+      word = 3 * word + d + 1;
+      r = 2.0 * r - d * vref;
+    end
+    return word;
   endfunction
 
-  function automatic int ideal_code(input real v);
-    real r;
-    int c, d;
-    r = v;
+  function automatic int digits_code(input int word);
+    int c;
     c = 512;
-    for (int i = 1; i <= 9; i++) begin
-      d = r > VREF / 4 ? 1 : (r > -VREF / 4 ? 0 : -1);
-      c += d * (1 << (9 - i));
-      r = 2.0 * r - d * VREF;
+    for (int i = 9; i >= 1; i--) begin
+      c += (word % 3 - 1) * (1 << (9 - i));
+      word = word / 3;
     end
     return c;
   endfunction
 
-  function automatic real amplify(input logic [10:0] p, input real v);
-    if (!p[PHI2]) return 0.0;
-    return 2.0 * v - (p[DACP] ? VREF : (p[DACN] ? -VREF : 0.0));
+  function automatic int ideal_code(input real v);
+    return digits_code(ideal_digits(v));
   endfunction
 
-  always @(phases_s1 or held[0]) residue[0] = amplify(phases_s1, held[0]);
-  always @(phases_s2 or held[1]) residue[1] = amplify(phases_s2, held[1]);
+  function automatic int decided_digits();
+    int word;
+    word = 0;
+    for (int i = 0; i < 9; i++)
+      word = 3 * word + digits[i] + 1;
+    return word;
+  endfunction
 
   always @(negedge phases_s1[PHI1E]) begin
-    held[0] = stage_input(0);
-    if (sela) expected_code = ideal_code(vin);
+    if (sela) begin
+      expected_input = vin;
+      expected_digits = ideal_digits(vin);
+      expected_code = digits_code(expected_digits);
+      expected_offsets = offsets_on;
+    end
   end
-  always @(negedge phases_s2[PHI1E]) held[1] = stage_input(1);
 
   function automatic logic [1:0] thermometer(input int d);
     return d > 0 ? 2'b11 : (d == 0 ? 2'b01 : 2'b00);
@@ -361,23 +392,69 @@ module tb_whiga_ctrl;
   // in pattern mode the other stage's bits are driven to the opposite digit,
   // so that a decision taken from the wrong stage shows in the code
   always @(posedge phases_s1[STROBE]) begin
-    if (use_model) begin
-      cmp[1] = stage_input(0) > VREF / 4;
-      cmp[0] = stage_input(0) > -VREF / 4;
-    end else begin
-      cmp[1:0] = thermometer(pattern[ref_slot]);
-      cmp[3:2] = thermometer(-pattern[ref_slot]);
-    end
+    pattern_cmp[1:0] = thermometer(pattern[ref_slot]);
+    pattern_cmp[3:2] = thermometer(-pattern[ref_slot]);
   end
   always @(posedge phases_s2[STROBE]) begin
-    if (use_model) begin
-      cmp[3] = stage_input(1) > VREF / 4;
-      cmp[2] = stage_input(1) > -VREF / 4;
-    end else begin
-      cmp[3:2] = thermometer(pattern[ref_slot]);
-      cmp[1:0] = thermometer(-pattern[ref_slot]);
-    end
+    pattern_cmp[3:2] = thermometer(pattern[ref_slot]);
+    pattern_cmp[1:0] = thermometer(-pattern[ref_slot]);
   end
+
+  // comparator offsets in the order s1_hi, s1_lo, s2_hi, s2_lo, each +-100 mV
+  localparam real OFFSET = 0.1;
+  localparam int  OFFSET_SETS = 6;
+  real nominal_hi[1:2], nominal_lo[1:2];
+
+  function automatic logic [3:0] offset_signs(input int set);
+    case (set)
+      0: return 4'b1111;
+      1: return 4'b0000;
+      2: return 4'b1001;
+      3: return 4'b0110;
+      4: return 4'b1100;
+      default: return 4'b0011;
+    endcase
+  endfunction
+
+  task automatic apply_offsets(input int set);
+    logic [3:0] signs;
+    signs = offset_signs(set);
+    vth_hi[1] = nominal_hi[1] + (signs[3] ? OFFSET : -OFFSET);
+    vth_lo[1] = nominal_lo[1] + (signs[2] ? OFFSET : -OFFSET);
+    vth_hi[2] = nominal_hi[2] + (signs[1] ? OFFSET : -OFFSET);
+    vth_lo[2] = nominal_lo[2] + (signs[0] ? OFFSET : -OFFSET);
+    offsets_on = 1;
+  endtask
+
+  task automatic remove_offsets();
+    for (int s = 1; s <= 2; s++) begin
+      vth_hi[s] = nominal_hi[s];
+      vth_lo[s] = nominal_lo[s];
+    end
+    offsets_on = 0;
+  endtask
+
+  // The last digit has no later correction, so an offset moves the last
+  // transitions by offset/256 at the input; inputs sit at code centres.
+  function automatic real code_centre(input int c);
+    return (c - 512) * 2.0 * vref / 1024;
+  endfunction
+
+  function automatic int centre_code(input int set, input int i);
+    if (i == 0) return set % 2 == 0 ? 1 : 1023;
+    if (i == 1) return 512;
+    return 1 + (i * 131 + set * 37 + 5) % 1023;
+  endfunction
+
+  // inputs across the range and a little beyond, from the golden ratio
+  function automatic real spread_input(input int i);
+    real f;
+    f = (i + 1) * 0.6180339887498949;
+    f = f - $floor(f);
+    return -1.02 * vref + 2.04 * vref * f;
+  endfunction
+
+  int model_codes = 0, offset_codes = 0, corrected_codes = 0;
 
   function automatic int pattern_code();
     int c;
@@ -391,8 +468,15 @@ module tb_whiga_ctrl;
     codes_seen++;
     if (code !== ref_code[9:0])
       fail($sformatf("code %0d, digits give %0d", code, ref_code));
-    if (use_model && code !== expected_code[9:0])
-      fail($sformatf("code %0d for %0.4f V, ideal %0d", code, vin, expected_code));
+    if (use_model) begin
+      model_codes++;
+      if (code !== expected_code[9:0])
+        fail($sformatf("code %0d for %0.6f V, ideal %0d", code, expected_input, expected_code));
+      if (expected_offsets) begin
+        offset_codes++;
+        if (decided_digits() != expected_digits) corrected_codes++;
+      end
+    end
     if (!use_model && code !== pattern_code())
       fail($sformatf("code %0d, pattern gives %0d", code, pattern_code()));
   end
@@ -421,6 +505,10 @@ module tb_whiga_ctrl;
   initial begin
     // power-down before the first clock edge, outputs known at once
     #1 pd = 1;
+    for (int s = 1; s <= 2; s++) begin
+      nominal_hi[s] = vth_hi[s];
+      nominal_lo[s] = vth_lo[s];
+    end
     #0.01;
     if (unknown_output()) begin
       reset_unknowns++;
@@ -500,8 +588,24 @@ module tb_whiga_ctrl;
     wait_valid();
     if (code !== 10'd257) fail("last digit must weigh one");
 
-    // power-down in the middle of a conversion with the clock stopped
+    // model stages with the file's thresholds, inputs across the range
     use_model = 1;
+    for (int i = 0; i < 24; i++) begin
+      vin = spread_input(i);
+      wait_valid();
+    end
+
+    // comparator offsets inside the redundancy, inputs at code centres
+    for (int set = 0; set < OFFSET_SETS; set++) begin
+      apply_offsets(set);
+      for (int i = 0; i < 16; i++) begin
+        vin = code_centre(centre_code(set, i));
+        wait_valid();
+      end
+    end
+    remove_offsets();
+
+    // power-down in the middle of a conversion with the clock stopped
     vin = inputs[2];
     wait_slot(4, 6);
     #5 clock_on = 0;
@@ -538,8 +642,14 @@ module tb_whiga_ctrl;
       fail($sformatf("only %0d restarts seen", restarts_seen));
     if (codes_seen < 14)
       fail($sformatf("only %0d codes seen", codes_seen));
+    if (offset_codes < OFFSET_SETS * 16)
+      fail($sformatf("only %0d codes with comparator offsets", offset_codes));
+    if (corrected_codes == 0)
+      fail("no comparator offset changed a digit, so the offsets did not reach the comparators");
 
     $display("checked %0d half cycles and %0d codes", checked_halves, codes_seen);
+    $display("model codes %0d, %0d of them with comparator offsets, %0d of those with other digits than the ideal converter's",
+             model_codes, offset_codes, corrected_codes);
     $display("failures = %0d", failures);
     $display("reset_unknowns = %0d", reset_unknowns);
     if (failures == 0)
@@ -550,7 +660,7 @@ module tb_whiga_ctrl;
   end
 
   initial begin
-    #2ms;
+    #6ms;
     fail("time-out");
     $display("failures = %0d", failures);
     $display("FAIL");

@@ -13,7 +13,7 @@ python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check -r req
 
 # tools the flow needs from the machine
 missing=0
-for tool in ngspice iverilog vvp magic netgen klayout signoff; do
+for tool in ngspice iverilog vvp verilator magic netgen klayout signoff; do
   if ! command -v "$tool" >/dev/null; then
     echo "setup: $tool not found on PATH" >&2
     missing=1
