@@ -161,4 +161,21 @@ The subcircuit names the image as $ROOT/build/whiga_ctrl_cosim.vvp, which signof
 Verification
 ------------
 
-tests/tb_whiga_ctrl.sv checks every output in every half cycle against a reference sequencer written from the tables above, measures the widths and gaps of the phases in time, counts the rising edges from pd to pd_a and to ready, and drives the comparators either from behavioural stages and comparators (codes against the ideal algorithm) or from fixed digit patterns (all +1 gives 1023, all -1 gives 1, all 0 gives 512). It covers back-to-back conversions, idle frames, restarts from slots 4, 5 and 9, power-down with the clock stopped, and pd during the wake sequence, and it counts any unknown output after pd. pytest runs it (tests/test_controller.py), and bench/logic.sh runs it for signoff, printing failures and reset_unknowns.
+tests/tb_whiga_ctrl.sv checks every output in every half cycle against a reference sequencer written from the tables above, measures the widths and gaps of the phases in time, and counts the rising edges from pd to pd_a and to ready. The comparators are driven either by the stage models of the real-number model (doc/model.rst), read from tests/cases/model_ideal.params, or by fixed digit patterns (all +1 gives 1023, all -1 gives 1, all 0 gives 512). It covers back-to-back conversions, idle frames, restarts from slots 4, 5 and 9, power-down with the clock stopped, and pd during the wake sequence, and it counts any unknown output after pd. Every code of the model must equal the code of an ideal converter (gain 2, thresholds at +-Vref/4) for the same input, and each miss counts as a failure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Comparators
+     - Inputs
+   * - nominal
+     - thresholds of the parameter file
+     - 24 inputs from -1.02 to +1.02 times full scale, and those of the sequences above
+   * - offsets
+     - each of the four thresholds moved by +-100 mV, in six sign patterns (all +, all -, and the two stages or the two comparators of a stage in opposite signs)
+     - 16 code centres for each pattern, among them codes 1, 512 and 1023
+
+The offsets stay inside the redundancy of 150 mV. The last digit has no later correction, so an offset moves the last transitions by offset/256 at the input, under half an LSB, and the offset runs sit at code centres for that reason. The testbench fails when no offset changed a digit, which would mean that the offsets did not reach the comparators. Noise is off, since kT/C noise would move inputs near a transition across it, which is no logic error. Run by bench/logic.sh on 2026-12-21, 77 of the 96 codes with offsets had digits other than the ideal converter's and all 130 codes of the model were right, in 7.8 s of Icarus, and `signoff sim signoff/whiga.toml logic` gave failures = 0 and reset_unknowns = 0. With offsets of +-200 mV, outside the redundancy, the same testbench counted 77 failures. Under the fault tests/faults/ctrl_phi1e_with_phi1.patch, applied to a copy of the tree, it counted 2704 failures, the first ones from phi1e falling together with phi1.
+
+pytest runs the testbench (tests/test_controller.py), and bench/logic.sh runs it for signoff, printing failures and reset_unknowns. A missing parameter file stops it with a non-zero exit.

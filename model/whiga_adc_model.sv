@@ -18,6 +18,8 @@ module whiga_adc_model
   output real         teff_s1
 );
 
+  // vin and teff_s1 are real ports, which Icarus and Verilator both take;
+  // residues go as packed waveforms (whiga_model_pkg::wave_t)
   wave_t input_s1, residue_s1, residue_s2;
 
   initial load_parameters();

@@ -212,7 +212,8 @@ package whiga_model_pkg;
         $fatal(1, "%s: s%0d_vth_lo must lie below s%0d_vth_hi", path, stage, stage);
   endtask
 
-  // equations
+  // equations of "Iterative Gain Enhancement in an Algorithmic ADC",
+  // sections II.A and II.B
 
   function automatic real seconds(realtime t);
     return t * SECONDS_PER_UNIT;
@@ -241,8 +242,6 @@ package whiga_model_pkg;
   function automatic real ktc_rms(real sampling, real feedback);
     return $sqrt(2.0 * BOLTZMANN * temp_k / (sampling + feedback));
   endfunction
-
-  // residue waveforms
 
   // A residue passes between modules as its waveform,
   // vO(t) = desired (1 - e(t)) + noise, with e(t) settling in the current
