@@ -47,7 +47,7 @@ Every figure below is from ngspice at the corners of the specification (tt; ss a
 
 The power row's text is that of the locked limits. Its figure is the power delivered by VDDA, VREFP, VREFN and VCM together. At tt VDDA delivers 0.765 mW, VREFP 0.012 mW, VREFN -0.006 mW (it sinks current, and counts by magnitude) and VCM under 0.1 uW.
 
-The noise row is a stretch row and an estimate from .noise, because ngspice has no periodic noise analysis. The sampled op-amp noise at the next stage's capacitors dominates the stage's own kT/C of 117 uV. The logic rows come from the controller's own self-checking testbench in Icarus, which drives comparator patterns. The testbench around the real-number model comes with the model.
+The noise row is a stretch row and an estimate from .noise, because ngspice has no periodic noise analysis. The sampled op-amp noise at the next stage's capacitors dominates the stage's own kT/C of 117 uV. The logic rows come from the controller's own self-checking testbench in Icarus, which in that run drove comparator patterns and behavioural stages. It now runs around the real-number model's stages, with comparator offsets inside the redundancy (doc/controller.rst).
 
 ![Codes of the 16 DC inputs and the wake conversion at tt, with the error after the endpoint fit and the code less an ideal quantiser's](doc/plots/convert_tt.png)
 
@@ -99,9 +99,13 @@ The controller's testbench and the layout fault's LVS run no ngspice and are not
 
 `make crossings` runs convert, residue and loop at five corners that the specification's ranges allow beyond the signed-off five (ss with low passives at -40 C and 1.62 V, ff at 85 C and 1.62 V, ff with high passives at -40 C and 1.98 V, sf and fs at 27 C and 1.8 V). It runs outside CI, and doc/crossings.rst holds every figure with its commit. On the extracted core every crossing holds every row. The smallest margin is the common-mode phase margin at ss with low passives, 46.4 deg against 45 deg.
 
+## Model
+
+The real-number model (model/, doc/model.rst) runs the controller's RTL with two stage models in Verilator, on a ramp of 18576 conversions and a coherent -1 dBFS sine of 4096 samples near Nyquist, and `python3 -m whiga.model PARAMS FOLDER` prints its SNDR, SFDR, ENOB, INL, DNL and Teff. `make model-check` runs it on ideal parameters: SNDR 61.01 dB against 60.96 dB for an ideal 10-bit quantiser, INL and DNL 0.000 LSB, every code equal to an ideal quantiser's. The parameters for sign-off come from block runs at each corner, which are not built yet, so the model's rows are not measured.
+
 ## Status
 
-signoff/pending lists what is not built yet: the real-number model with its rows (SNDR, model agreement, INL) and its planted fault, the controller's OpenROAD flow and its slack rows, and the datasheet. Design failures met on the way, with their causes and fixes, are in doc/notes/, and the design review in doc/design_review.rst.
+signoff/pending lists what is not built yet: the model's parameter extraction from the block runs with its rows (SNDR, model agreement, INL) and its planted fault, the controller's OpenROAD flow and its slack rows, and the datasheet. Design failures met on the way, with their causes and fixes, are in doc/notes/, and the design review in doc/design_review.rst.
 
 ## Set-up and use
 
@@ -112,7 +116,7 @@ bash tools/setup.sh && make typ
 make test
 ```
 
-The first installs the Debian and Python packages, builds the controller for co-simulation, draws and extracts the op-amp core and runs the whole converter on transistors at the typical corner (`make typ`, about 12 CPU-minutes: 732 CPU-seconds at tt in the CI run named above, with eight runs side by side). The second runs the pytest cases and `signoff run` on every configuration in signoff/. `make corners` runs every bench at every corner with its mismatch samples, `make layout` draws the core and runs its DRC and LVS, `make crossings` runs the crossings, and `make sizing` rebuilds the gm/ID tables and prints the op-amp's device sizes.
+The first installs the Debian and Python packages, builds the controller for co-simulation and the model's harness, draws and extracts the op-amp core and runs the whole converter on transistors at the typical corner (`make typ`, about 12 CPU-minutes: 732 CPU-seconds at tt in the CI run named above, with eight runs side by side). The second runs the pytest cases and `signoff run` on every configuration in signoff/. `make corners` runs every bench at every corner with its mismatch samples, `make layout` draws the core and runs its DRC and LVS, `make crossings` runs the crossings, `make model-check` runs the model on ideal parameters, and `make sizing` rebuilds the gm/ID tables and prints the op-amp's device sizes.
 
 ## Tools
 
@@ -120,6 +124,7 @@ The first installs the Debian and Python packages, builds the controller for co-
 |---|---|
 | ngspice 45 (with XSPICE d_cosim) | every bench, on the kit's models |
 | Icarus Verilog | the controller, inside ngspice and in its own testbench |
+| Verilator 5 | the real-number model's harness |
 | Python 3 with numpy and pytest | sizing, measurement code, tests |
 | gdstk | the op-amp core's layout script |
 | Magic, Netgen, KLayout | DRC, extraction and LVS of the core, run by signoff |
@@ -136,6 +141,7 @@ Every package that the specification names was served.
 | spice/ | one subcircuit a file: whiga_opamp, whiga_opdrv, whiga_mdac, whiga_comparator, whiga_ladder, whiga_bias, whiga_inmux, and the levels above, whiga_stage and whiga_adc |
 | layout/ | the op-amp core's gdstk script |
 | rtl/ | whiga_ctrl, the conversion controller |
+| model/ | the real-number SystemVerilog model and its Verilator harness |
 | bench/ | ngspice testbenches, the co-simulation wrapper of the controller |
 | sizing/ | gm/ID tables and op-amp sizing |
 | whiga/ | measurement code used by the benches |
