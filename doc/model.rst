@@ -17,14 +17,14 @@ The model is synthesis-free SystemVerilog with real numbers. It runs the control
    * - model/tb_whiga_model.sv
      - Verilator harness with the ramp and sine records
    * - model/lint.vlt
-     - Verilator waiver for one width warning in the controller's RTL
+     - Verilator waiver for the width warnings of the controller's RTL
    * - whiga/model.py
      - runs both records and computes the figures
 
 Converter
 ---------
 
-whiga_adc_model has the controller's ports, with the differential input vin (real, volts) in place of the analog pins, the comparator outputs cmp[3:0] and teff_s1, the effective loop gain of stage 1's last full amplification. Stage 1 samples vin while sela is high and stage 2's residue otherwise, and stage 2 samples stage 1's residue. Stage 1 drives cmp[1] (high) and cmp[0] (low), stage 2 drives cmp[3] and cmp[2]. vin and teff_s1 are real ports. A residue passes from stage to stage as its waveform, six reals packed with $realtobits into one vector (whiga_model_pkg::wave_t), so the reader evaluates it at the instant of its own edge and never sees half an update.
+whiga_adc_model has the controller's ports, with the differential input vin (real, volts) in place of the analog pins, the comparator outputs cmp[3:0] and teff_s1, the effective loop gain of stage 1's last full amplification. The stages pass the residue back and forth as in the two-stage converter of section III.A of "Iterative Gain Enhancement in an Algorithmic ADC". Stage 1 samples vin while sela is high and stage 2's residue otherwise, and stage 2 samples stage 1's residue. Stage 1 drives cmp[1] (high) and cmp[0] (low), stage 2 drives cmp[3] and cmp[2]. vin and teff_s1 are real ports. A residue passes from stage to stage as its waveform, six reals packed with $realtobits into one vector (whiga_model_pkg::wave_t), so the reader evaluates it at the instant of its own edge and never sees half an update.
 
 Every phase edge falls on a clock edge. A residue changes its value only at rising clock edges and at the start of phi2, while the other stage reads it at falling edges (its strobe and the fall of its phi1e), so the result does not depend on the order in which the simulator runs the two processes. The harness updates vin just before each clock edge, so every read sees vin at its own instant.
 
@@ -38,7 +38,7 @@ Comparators
   At the rise of STROBE the comparators decide on the voltage the stage is sampling at that instant: high is v > vth_hi and low is v > vth_lo.
 
 Residue amplifier
-  In phi2 the digit d is +1 with DACP, -1 with DACN and 0 with DACZ. The desired output follows equation (1) of "Iterative Gain Enhancement in an Algorithmic ADC" (section II.A), with the sub-DAC's charge on CS,
+  In phi2 the digit d is +1 with DACP, -1 with DACN and 0 with DACZ. The desired output follows equation (1) of the same paper (section II.A), with the sub-DAC's charge on CS,
 
   vdes = (1 + CS/CF) vheld - (CS/CF) d Vref,
 
