@@ -32,6 +32,25 @@ $(MODEL): $(MODEL_SOURCES)
 model-check: $(MODEL)
 	$(PYTHON) -m whiga.model tests/cases/model_ideal.params build/model/ideal --plots build/model/ideal
 
+# the model testbench at tt and the slow corners, then the datasheet's plots
+# of the model at ss_hot
+MODEL_RUNS := build/model_runs
+model: build
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ss_hot --samples 0 -j 3 --out $(MODEL_RUNS)
+	$(PYTHON) -m whiga.model $(MODEL_RUNS)/spec/model/ss_hot/model.params build/model/plots \
+	  --plots doc/plots --title "Model with ss_hot parameters (make model at $$(git rev-parse --short HEAD))"
+
+# transistor codes a quarter LSB apart at the stages' decision points, at tt,
+# against the noiseless model with tt parameters; outside CI
+dnl: build
+	$(PYTHON) -m whiga.dnl decks bench/convert.sp build/dnl
+	signoff sim dnl/dnl.toml dnl_m150 dnl_m75 dnl_zero dnl_p75 dnl_p150 --corner tt --samples 0 -j 5 \
+	  --out build/dnl_runs
+	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/dnl_model
+	$(PYTHON) -m whiga.dnl quiet build/dnl_model/spec/model/tt/model.params build/dnl/quiet.params
+	$(PYTHON) -m whiga.model build/dnl/quiet.params build/dnl/model
+	$(PYTHON) -m whiga.dnl compare build/dnl_runs/spec build/dnl/model/ramp.txt | tee build/dnl/compare.md
+
 # the convert bench's master clock as d_source events (generated, not committed)
 $(CLOCK): whiga/clock.py
 	mkdir -p build

@@ -92,6 +92,22 @@ def read_probe(path):
     return [float(row["vind"]) for row in rows], [int(row["code"]) for row in rows]
 
 
+def quiet(source, target):
+    """A copy of a model parameter file with both noise sources off, since the
+    transistor runs are noiseless."""
+    lines = Path(source).read_text().splitlines()
+    names = [line.split()[0] for line in lines if line.split()]
+    if "opamp_noise_v" not in names or "ktc_noise" not in names:
+        raise MeasurementError(f"{source}: no noise parameters")
+    out = []
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0] in ("opamp_noise_v", "ktc_noise"):
+            line = f"{fields[0]} 0"
+        out.append(line)
+    Path(target).write_text("\n".join(out) + "\n")
+
+
 def post(folder):
     """Codes of one dnl run (the wake frame dropped) to probe.csv."""
     from whiga.convert import COLUMNS, conversions
@@ -111,7 +127,7 @@ def compare(runs, ramp_inputs, ramp_codes):
     """Rows of (centre, input, transistor code, model code)."""
     rows = []
     for name in CENTRES:
-        inputs, codes = read_probe(Path(runs) / name / "probe.csv")
+        inputs, codes = read_probe(Path(runs) / f"dnl_{name}" / "tt" / "probe.csv")
         for level, code in zip(inputs, codes):
             rows.append((name, level, code, model_code(ramp_inputs, ramp_codes, level)))
     return rows
@@ -125,6 +141,9 @@ def main(argv=None):
     make.add_argument("folder")
     run = sub.add_parser("post")
     run.add_argument("folder", nargs="?")
+    silent = sub.add_parser("quiet")
+    silent.add_argument("source")
+    silent.add_argument("target")
     table = sub.add_parser("compare")
     table.add_argument("runs")
     table.add_argument("ramp")
@@ -135,6 +154,8 @@ def main(argv=None):
             text = Path(args.convert).read_text()
             for name, centre in CENTRES.items():
                 (Path(args.folder) / f"dnl_{name}.sp").write_text(deck(text, name, probe_inputs(centre)))
+        elif args.step == "quiet":
+            quiet(args.source, args.target)
         elif args.step == "post":
             import os
             folder = args.folder or os.environ.get("SIGNOFF_DIR")

@@ -192,13 +192,14 @@ def main(argv=None):
     parser.add_argument("folder", help="run folder for the records and logs")
     parser.add_argument("--plots", help="folder for model_inl_dnl.png and model_spectrum.png")
     parser.add_argument("--binary", default=str(BINARY), help="harness built by make build")
+    parser.add_argument("--title", help="first line of the plots' titles")
     arguments = parser.parse_args(argv)
 
     try:
         results = run_records(arguments.binary, arguments.params, arguments.folder)
         figures = analyse(results)
         if arguments.plots:
-            plot(figures, arguments.plots, f"Model, {Path(arguments.params).name}")
+            plot(figures, arguments.plots, arguments.title or f"Model, {Path(arguments.params).name}")
     except MeasurementError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
