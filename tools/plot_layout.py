@@ -1,3 +1,4 @@
+import io
 import sys
 
 import gdstk
@@ -6,6 +7,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 from matplotlib.collections import PolyCollection
+from PIL import Image
 
 STYLE = [
     ((64, 20), "#d8d0a0", 0.5),
@@ -38,4 +40,8 @@ axes.set_xlabel("x (um)")
 axes.set_ylabel("y (um)")
 axes.set_title(sys.argv[3] if len(sys.argv) > 3 else top.name, fontsize=10)
 figure.tight_layout()
-figure.savefig(sys.argv[2])
+# a palette image keeps the committed plot small
+buffer = io.BytesIO()
+figure.savefig(buffer, format="png")
+buffer.seek(0)
+Image.open(buffer).convert("RGB").quantize(colors=64).save(sys.argv[2], optimize=True)
