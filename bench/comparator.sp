@@ -12,12 +12,12 @@ vpd pd_src 0 0
 rpd pd_src pd 50
 xladder vrefp vrefn vdda 0 pd tapp tapn whiga_ladder
 
-* residue ramps, one decision every 50 ns from 0.5 us
-* the high comparator sees +50 to +250 mV, the low one -50 to -250 mV
-vhp high_p_source 0 pwl(0 0.925 0.5u 0.925 10.5u 1.025)
-vhn high_n_source 0 pwl(0 0.875 0.5u 0.875 10.5u 0.775)
-vlp low_p_source 0 pwl(0 0.875 0.5u 0.875 10.5u 0.775)
-vln low_n_source 0 pwl(0 0.925 0.5u 0.925 10.5u 1.025)
+* residue ramps, one decision every 50 ns from 0.5 us, 2.5 mV apart
+* the high comparator sees +100 to +200 mV, the low one -100 to -200 mV
+vhp high_p_source 0 pwl(0 0.95 0.5u 0.95 2.5u 1.0)
+vhn high_n_source 0 pwl(0 0.85 0.5u 0.85 2.5u 0.8)
+vlp low_p_source 0 pwl(0 0.85 0.5u 0.85 2.5u 0.8)
+vln low_n_source 0 pwl(0 0.95 0.5u 0.95 2.5u 1.0)
 
 * op-amp output impedance and load
 rhp high_p_source high_p 1k
@@ -42,16 +42,16 @@ xlow vdda 0 low_p low_n tapn tapp clk low_outp low_outn whiga_comparator
 
 .control
 set num_threads=1
-tran 0.2n 10.5u
+tran 0.2n 2.5u
 
 meas tran high_flip when v(high_outp)=0.8 td=0.55u rise=1
 meas tran low_flip when v(low_outp)=0.8 td=0.55u fall=1
 let tap_difference = v(tapp)-v(tapn)
 meas tran tap_mv find tap_difference at=0.4u
-meas tran kick_pp pp v(high_p) from=5u to=5.05u
+meas tran kick_pp pp v(high_p) from=1.5u to=1.55u
 
-let threshold_high_mv = 1e3*(0.05 + (high_flip-0.5u)/10u*0.2)
-let threshold_low_mv = -1e3*(0.05 + (low_flip-0.5u)/10u*0.2)
+let threshold_high_mv = 1e3*(0.1 + (high_flip-0.5u)/2u*0.1)
+let threshold_low_mv = -1e3*(0.1 + (low_flip-0.5u)/2u*0.1)
 let reference_mv = 1e3*tap_mv
 let kickback_mv = 1e3*kick_pp
 echo "threshold_high_mv = $&threshold_high_mv"

@@ -91,7 +91,7 @@ The plan was read against the specification by reviewers who had no part in it. 
 Review of the converter on transistors
 --------------------------------------
 
-The landed converter was read at a design review (every leaf netlist, the convert, residue and loop testbenches, the controller, the measurement code, and the figures and CPU times of a clean-clone CI run), and the plan of the drawn core and of the model was read against it. The cases below changed the circuit, the testbenches or the plan. D8 and D10 concern the real-number model and are entered with it. Cases E1 and E2 were found while this work was done.
+The landed converter was read at a design review (every leaf netlist, the convert, residue and loop testbenches, the controller, the measurement code, and the figures and CPU times of a clean-clone CI run), and the plan of the drawn core and of the model was read against it. The cases below changed the circuit, the testbenches or the plan. D8 and D10 concern the real-number model and were entered with it. Cases E1 and E2 were found while this work was done.
 
 .. list-table::
    :header-rows: 1
@@ -137,11 +137,21 @@ The landed converter was read at a design review (every leaf netlist, the conver
      - high
      - The residue testbench runs at tolerances whose tenfold-tighter rerun still agrees within 0.5 dB, with a step cap of 1 ns. The loop and noise testbenches use KLU and a 1 ns step cap. CI prints the CPU seconds of every run per testbench.
      - CPU table printed by .ci/run; doc/notes/residue_tolerances.rst, doc/notes/loop_cpu_time.rst
+   * - D8
+     - An exact-code check against an ideal converter would fail a met row once the model carries kT/C noise and comparator offsets, and a tolerance wide enough to pass would hide a one-LSB error in the digit addition.
+     - medium
+     - The logic testbench runs the model's stages with noise off, first with ideal parameters and then with each of the four comparators up to 100 mV off in both signs, and expects every code to equal the ideal converter's. Offset runs use inputs at code centres, because the last digit has no later correction and an offset moves its transitions by up to half an LSB. The bench fails if no offset changed a digit.
+     - logic bench (row logic_bench); controller_phi1e_with_phi1
    * - D9
      - Repairs that edit whiga_opamp while it is drawn leave the layout behind, and local drivers left inside whiga_opamp would fail LVS.
      - medium
      - The local drivers moved into the leaf whiga_opdrv, which stays a schematic, in one commit with every instance line. Every later op-amp change went into the schematic and the layout script in the same commit.
      - LVS of the core; convert and residue at tt after the move
+   * - D10
+     - A model built from the sub-phase loop gains alone missed the residue testbench's Teff by 31 to 46 dB at four corners. The steps at the starts of phiB and phiC (switch charge, phiR and the gates' common-mode step through the unequal halves) set the deficit that the later sub-phases work on.
+     - high
+     - The loop testbench runs two amplifications and prints MB's and MC's gate drives at the ends of phiB and phiC. The model carries the deficits that follow from them as hold_a and hold_b. At the slow corners the residue testbench samples an unsettled phiC tail near its zero crossing, which the model does not follow, and model_agreement stays on the pending list there after three attempts.
+     - model_agreement at every corner; doc/notes/model_dry_check.rst, doc/notes/model_agreement.rst
    * - D11
      - The loop testbench's held point was 2.1% off the transient's at ff_hot, and its phiA loop gain read 48.1 dB against the residue testbench's TA of 54.8 dB.
      - high

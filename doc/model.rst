@@ -203,3 +203,26 @@ Build and run
 ``make build`` builds the harness into build/model/tb_whiga_model with Verilator's own C++ flags (-Os, never -march=native), and ``make model-check`` runs it on model_ideal.params into build/model/ideal with the plots. The harness alone runs as::
 
     build/model/tb_whiga_model +params=FILE +record=ramp +out=ramp.txt
+
+Parameters at sign-off
+----------------------
+
+The model testbench (bench ``model`` of signoff/whiga.toml, ``python3 -m whiga.model_bench``) is a command bench that lists the op-amp, its drivers, the MDAC, the comparator, the ladder and the bias as its cells. At each corner it runs these decks on $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so the drawn op-amp is its extracted netlist, writes model.params and runs the model:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Parameters
+   * - bench/model_blocks.sp
+     - the loop testbench's transient and ac runs, then the noise testbench's .noise runs at the phiC point that they leave held, in one run: ta_db, tb_db, tc_db and ugf_a_hz, ugf_b_hz, ugf_c_hz from the ac runs in each sub-phase's configuration; hold_a and hold_b from MB's and MC's gate drives at the ends of phiB and phiC in the transient; opamp_noise_v, the sampled output noise at the next stage's capacitors less that stage's own kT/C, which the model adds when it samples
+   * - bench/comparator.sp
+     - s1_vth_hi, s1_vth_lo, s2_vth_hi, s2_vth_lo, the thresholds of a comparator pair against the ladder, from decisions 2.5 mV apart
+   * - bench/stage_caps.sp
+     - s1_cs, s1_cf, s2_cs, s2_cf, from the ac currents of the sampling and feedback capacitors at the corner
+   * - bench/residue.sp
+     - none: the transistors' Teff, compared with the model's
+
+vref is the system's 0.6 V and temp_k the corner's temperature. Both stages take the same figures, because they are one netlist. The bench prints sndr_db, inl_lsb, dnl_lsb, teff_error_db (the model's Teff against the residue testbench's) and the parameters that it derived. hold_a and hold_b are the deficits that phiB and phiC start from, less what the loop gains alone leave (doc/notes/model_dry_check.rst). At the slow corners the model's Teff stays apart from the transistors' (doc/notes/model_agreement.rst).
+
+The planted fault mdac_cf_one_size_off draws both feedback capacitors 1 um narrow. The model testbench reads CF at 8% under CS, so the stage gain is 2.09, and the SNDR at ss_hot falls to about 39 dB.

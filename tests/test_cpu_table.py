@@ -29,3 +29,14 @@ def test_runs_are_summed_per_bench(tmp_path):
 
 def test_an_empty_folder_gives_no_runs(tmp_path):
     assert table([tmp_path]).splitlines()[-1].startswith("0 runs")
+
+
+def test_command_benches_count_once(tmp_path):
+    write(tmp_path, "whiga/spec/flow/tt/command.log", "slack = 1\ncpu_s = 300.5\n")
+    write(tmp_path, "whiga/spec/logic/tt/command.log", "failures = 0\n")
+    write(tmp_path, "whiga/spec/model/tt/command.log", "sndr_db = 58\n")
+    write(tmp_path, "whiga/spec/model/tt/loop/run.log", "cpu_s = 90\n")
+    write(tmp_path, "whiga/spec/model/tt/residue/run.log", "cpu_s = 110\n")
+    found = sorted(runs(tmp_path), key=lambda run: (run[0], run[1] or 0))
+    assert found == [("whiga/flow", 300.5), ("whiga/logic", None),
+                     ("whiga/model", 90.0), ("whiga/model", 110.0)]

@@ -1,4 +1,4 @@
-"""CPU seconds of every ngspice run under signoff output folders, a row per bench."""
+"""CPU seconds of every simulation run under signoff output folders, a row per bench."""
 
 import re
 import sys
@@ -8,23 +8,40 @@ from pathlib import Path
 CPU_LINE = re.compile(r"^cpu_s = (\d+(?:\.\d+)?)\s*$", re.M)
 
 
-def runs(folder):
-    """Yield (group, seconds or None) for every run.log under folder.
+def _group(folder, log):
+    """The bench's name, with the configuration and any fault folder in
+    front of it, or None for a log outside a run folder."""
+    parts = log.relative_to(folder).parts
+    if "spec" not in parts:
+        return None
+    where = parts.index("spec")
+    if where + 1 >= len(parts) - 1:
+        return None
+    return "/".join(parts[:where] + (parts[where + 1],))
 
-    The group is the bench's name, with the configuration and any fault
-    folder in front of it when they are not the run's own.
+
+def _seconds(log):
+    found = CPU_LINE.findall(log.read_text(errors="replace"))
+    return float(found[-1]) if found else None
+
+
+def runs(folder):
+    """Yield (group, seconds or None) for every run under folder.
+
+    A run is an ngspice deck's run.log, or a command bench's command.log.
+    A command bench that runs decks of its own has their run.log files below
+    its folder, which count in its place.
     """
     folder = Path(folder)
     for log in sorted(folder.rglob("run.log")):
-        parts = log.relative_to(folder).parts
-        if "spec" not in parts:
+        group = _group(folder, log)
+        if group:
+            yield group, _seconds(log)
+    for log in sorted(folder.rglob("command.log")):
+        group = _group(folder, log)
+        if not group or any(log.parent.rglob("run.log")):
             continue
-        where = parts.index("spec")
-        if where + 1 >= len(parts) - 1:
-            continue
-        group = "/".join(parts[:where] + (parts[where + 1],))
-        found = CPU_LINE.findall(log.read_text(errors="replace"))
-        yield group, float(found[-1]) if found else None
+        yield group, _seconds(log)
 
 
 def table(folders):

@@ -14,7 +14,7 @@ from whiga import MeasurementError
 ROOT = Path(__file__).resolve().parents[1]
 
 # decks of the block runs, in the order they run
-BLOCK_DECKS = ["loop", "noise", "comparator", "stage_caps"]
+BLOCK_DECKS = ["model_blocks", "comparator", "stage_caps"]
 
 VREF = 0.6
 BOLTZMANN = 1.380649e-23
@@ -166,7 +166,7 @@ def main(argv=None):
         return 2
     try:
         blocks = {name: run_deck(name, folder, header, netlist) for name in BLOCK_DECKS}
-        values = parameters(blocks["loop"], blocks["noise"], blocks["comparator"], blocks["stage_caps"], float(temp))
+        values = parameters(blocks["model_blocks"], blocks["model_blocks"], blocks["comparator"], blocks["stage_caps"], float(temp))
         write_parameters(values, folder / "model.params")
 
         # the transistors' effective loop gain, only to compare
