@@ -16,34 +16,32 @@ run of 92c0c64).
 Attempt 2: the deficits that phiB and phiC start from, taken from MB's and MC's
 gate drives in the loop testbench's transient (the parts odd in the signal,
 from two amplifications), carried as hold_a and hold_b. This is the model as
-built. `signoff sim signoff/whiga.toml model` at 575f84a plus the model
-testbench's own files, outside CI:
+built. Clean-clone CI run of commit 4d7bf5d:
 
-======== ============= =========== ==========
+======== ============= ============ ==========
 corner   model (dB)    residue (dB) error (dB)
-======== ============= =========== ==========
+======== ============= ============ ==========
 tt       114.0         114.5        0.50
 ss_cold  112.6         154.2        41.5
-ss_hot   109.1         118.8        9.7
-======== ============= =========== ==========
-
-ff_hot and ff_cold gave 109.1 and 111.6 dB against 106.8 and 111.3 dB in the
-dry check, from the same loop figures.
+ss_hot   109.1         118.8        9.69
+ff_hot   109.1         106.8        2.33
+ff_cold  111.6         111.3        0.26
+======== ============= ============ ==========
 
 Attempt 3: the initial condition of the phiB and phiC settling. The loop
 testbench also prints the summing-node difference 10 ns after each phiR
 pulse, referred to the end of phiA (start_b_ratio, start_c_ratio). phiC then
 settles from that deficit, -start_c_ratio/(1 + TA), towards drive_c/TA, with
-the unity-gain frequency of phiC. Worked by hand from the loop figures of the
-same runs, at the sample 52.5 ns after that point:
+the unity-gain frequency of phiC. Worked by hand from the loop gains and ratios
+that the model testbench printed in the same CI run, at the sample 52.5 ns after that point:
 
-======== ============= =========== ==========
+======== ============= ============ ==========
 corner   model (dB)    residue (dB) error (dB)
-======== ============= =========== ==========
+======== ============= ============ ==========
 tt       116.1         114.5        1.6
 ss_cold  124.3         154.2        29.9
 ss_hot   114.6         118.8        4.2
-======== ============= =========== ==========
+======== ============= ============ ==========
 
 It narrows ss_hot and ss_cold but closes neither, so the model was not changed
 to it.

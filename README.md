@@ -14,7 +14,7 @@ WHIGA is a 10-bit, 250 kS/s fully differential algorithmic ADC for SKY130 (1.8 V
 
 ## Results
 
-Every figure below is from ngspice at the corners of the specification (tt; ss at 1.62 V, -40 and 85 C; ff at 1.98 V, -40 and 85 C). The op-amp core of each stage is drawn, and every testbench simulates its extracted netlist. The other blocks are transistor-level schematics with junction areas and estimated wire loads. signoff writes "met on the schematic" for the rows of the converter's configuration because those blocks have no layout yet. The real-number model and the controller's flow are not built, so their rows are not measured. The table is build/signoff/whiga/spec/table.md of `signoff run signoff/whiga.toml` in the clean-clone CI run of commit 92c0c64 (2026-12-21), which ended SIGNOFF OPEN with every failing item on the pending list. `signoff run signoff/core.toml` ended SIGNOFF PASS in the same run.
+The transistor figures below are from ngspice at the corners of the specification (tt; ss at 1.62 V, -40 and 85 C; ff at 1.98 V, -40 and 85 C). The op-amp core of each stage is drawn, and every testbench simulates its extracted netlist. The other blocks are transistor-level schematics with junction areas and estimated wire loads, so signoff writes "met on the schematic" for the rows of the converter's configuration. The SNDR, agreement and INL rows come from the real-number model, with parameters from block runs that the model testbench makes at the same corner. The logic rows come from the controller's testbench in Icarus around the model's stages, and the slack and violation rows from the stock OpenROAD flow. The table is build/signoff/whiga/spec/table.md of `signoff run signoff/whiga.toml` in the clean-clone CI run of commit 4d7bf5d (2026-12-21), which ended SIGNOFF OPEN. The one open item is model_agreement at ss_cold and ss_hot, on the pending list after three recorded attempts (doc/notes/model_agreement.rst). `signoff run signoff/core.toml` ended SIGNOFF PASS in the same run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -23,35 +23,39 @@ Every figure below is from ngspice at the corners of the specification (tt; ss a
 | 16 DC inputs after a two-point endpoint fit, fixed-seed mismatch samples | at most 2 | 0.7308 | LSB | tt sample 2 | 0.5335 | 0.7308 | met on the schematic |
 | effective loop gain of the residue amplifier with two iterations | at least 60 | 106.8 | dB | ff_hot | 106.8 | 154.2 | met on the schematic |
 | effective loop gain with two iterations, fixed-seed mismatch samples | at least 60 | 112.6 | dB | tt sample 8 | 112.6 | 119.1 | met on the schematic |
-| phase margin in the phiA feedback configuration | at least 55 | 70.278 | deg | ff_cold | 70.278 | 96.87 | met on the schematic |
-| phase margin in the phiB feedback configuration | at least 55 | 72.003 | deg | ff_cold | 72.003 | 96.701 | met on the schematic |
-| phase margin in the phiC feedback configuration | at least 55 | 76.297 | deg | ff_cold | 76.297 | 103.15 | met on the schematic |
-| phase margin of the common-mode feedback loop during phi2 | at least 45 | 55.856 | deg | ff_cold | 55.856 | 71.59 | met on the schematic |
+| phase margin in the phiA feedback configuration | at least 55 | 70.303 | deg | ff_cold | 70.303 | 96.904 | met on the schematic |
+| phase margin in the phiB feedback configuration | at least 55 | 72.074 | deg | ff_cold | 72.074 | 96.769 | met on the schematic |
+| phase margin in the phiC feedback configuration | at least 55 | 76.344 | deg | ff_cold | 76.344 | 103.18 | met on the schematic |
+| phase margin of the common-mode feedback loop during phi2 | at least 45 | 55.933 | deg | ff_cold | 55.933 | 71.684 | met on the schematic |
 | bias reference within 5% of its final current after power-down release | at most 1 | 0.23856 | us | ss_hot | 0.17924 | 0.23856 | met on the schematic |
 | code of a conversion started 2 us after power-down release, against the settled code of the same input | at most 2 | 1 | LSB | ss_hot | 0 | 1 | met on the schematic |
 | analog supply current in power-down with the clock stopped | at most 200 | 54.819 | nA | ff_hot | 54.819 | 54.819 | met on the schematic |
 | VDDA power at 250 kS/s over the 16 steady conversions | at most 2 | 0.7832 | mW | tt | 0.7832 | 0.7832 | met on the schematic |
-| SNDR, -1 dBFS sine near Nyquist, from the model | at least 57 |  | dB |  |  |  | not measured |
-| model against transistors, effective loop gain with two iterations | at most 3 |  | dB |  |  |  | not measured |
-| INL from the model | at most 0.5 |  | LSB |  |  |  | not measured (stretch) |
-| input-referred noise, an estimate from .noise | at most 250 | 322.53 | uV | ff_hot | 256.15 | 322.53 | missed on the schematic (stretch) |
+| SNDR, -1 dBFS sine near Nyquist, from the model | at least 57 | 57.76 | dB | ss_hot | 57.76 | 58.73 | met on the schematic |
+| model against transistors, effective loop gain with two iterations | at most 3 | 41.53 | dB | ss_cold | 0.261 | 41.53 | missed on the schematic |
+| INL from the model | at most 0.5 | 0.3808 | LSB | ff_hot | 0.3331 | 0.3808 | met on the schematic (stretch) |
+| input-referred noise, an estimate from .noise | at most 250 | 322.48 | uV | ff_hot | 256.2 | 322.48 | missed on the schematic (stretch) |
 | failures of the self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| routing and DRC violations after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
-| setup slack at the slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| hold slack at the slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| setup slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| hold slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| routing and DRC violations after the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
+| setup slack at the slow corner with a 5% derate | at least 0 | 1.542 | ns | tt | 1.542 | 1.542 | met |
+| hold slack at the slow corner with a 5% derate | at least 0 | 0.6068 | ns | tt | 0.6068 | 0.6068 | met |
+| setup slack at the fast corner with a 5% derate | at least 0 | 4.203 | ns | tt | 4.203 | 4.203 | met |
+| hold slack at the fast corner with a 5% derate | at least 0 | 0.1103 | ns | tt | 0.1103 | 0.1103 | met |
 | output common-mode error after 8 us of idle frames, from a CMFB node left 0.5 V low | at most 20 | 2.045 | mV | ff_hot | 2.045 | 2.045 | met on the schematic |
 | effective loop gain against a run at ten times tighter tolerances | at most 0.5 | 0.07329 | dB | ss_hot | 0.009414 | 0.07329 | met on the schematic |
 
 The power row's text is that of the locked limits. Its figure is the power delivered by VDDA, VREFP, VREFN and VCM together. At tt VDDA delivers 0.765 mW, VREFP 0.012 mW, VREFN -0.006 mW (it sinks current, and counts by magnitude) and VCM under 0.1 uW.
 
-The noise row is a stretch row and an estimate from .noise, because ngspice has no periodic noise analysis. The sampled op-amp noise at the next stage's capacitors dominates the stage's own kT/C of 117 uV. The logic rows come from the controller's own self-checking testbench in Icarus, which in that run drove comparator patterns and behavioural stages. It now runs around the real-number model's stages, with comparator offsets inside the redundancy (doc/controller.rst).
+The noise row is a stretch row and an estimate from .noise, because ngspice has no periodic noise analysis. The sampled op-amp noise at the next stage's capacitors dominates the stage's own kT/C of 117 uV.
+
+The model's SNDR is 57.76 dB at ss_hot and 58.73 dB at ss_cold, for a -1 dBFS sine of 4096 samples at 124.45 kHz. It is set by noise: with both noise sources off the tt parameters give 61.0 dB, the figure of an ideal 10-bit quantiser, and the op-amp noise that the model takes from the noise testbench (457 to 578 uV at the next stage's capacitors) is the largest part. The INL from a ramp of 18576 conversions is 0.33 to 0.38 LSB, the scatter of an 18-hit histogram under that noise (0.000 LSB with the noise off at tt). The model's Teff is within 3 dB of the transistors' at tt, ff_hot and ff_cold (0.50, 2.33 and 0.26 dB) and 9.7 and 41.5 dB off at ss_hot and ss_cold, where the residue testbench samples a phiC settling tail near its zero crossing (doc/notes/model_dry_check.rst, doc/notes/model_agreement.rst). The planted fault mdac_cf_one_size_off, both feedback capacitors drawn 1 um narrow, gives a stage gain of 2.088 in the model testbench and an SNDR of 38.7 dB at both slow corners.
+
+The controller's testbench runs in Icarus around the model's stage modules with noise off, with ideal thresholds and then with each comparator 100 mV off in both signs, and every code equals the ideal converter's (doc/controller.rst). Under the fault controller_phi1e_with_phi1 it counts 2704 failures. The stock OpenROAD flow places and routes whiga_ctrl at 40 MHz with zero routing violations, 1.542 ns setup and 0.607 ns hold slack at the slow corner and 4.203 ns setup and 0.110 ns hold slack at the fast corner, with a 5% derate (doc/flow.rst).
 
 ![Codes of the 16 DC inputs and the wake conversion at tt, with the error after the endpoint fit and the code less an ideal quantiser's](doc/plots/convert_tt.png)
 
-The plot is generated by `PYTHONPATH=. python3 tools/plot_convert.py RUN_FOLDER doc/plots/convert_tt.png TITLE` from the convert run at tt of the same CI run, and `make datasheet` redraws it from the last run. The error after the endpoint fit is quantisation, not the circuit. The 16 codes at tt equal those of an ideal rounding quantiser for the same inputs, except at the two ends: -0.570 V (25.6 LSB from the bottom) gave 25 instead of 26, and +0.570 V (998.4) gave 999 instead of 998. A line through those two quantised end codes is steeper than the transfer, which draws the sawtooth of up to 0.47 LSB. The static linearity at the stages' decision points comes with the model.
+The plot is generated by `PYTHONPATH=. python3 tools/plot_convert.py RUN_FOLDER doc/plots/convert_tt.png TITLE` from the convert run at tt of the same CI run, and `make datasheet` redraws it from the last run. The error after the endpoint fit is quantisation, not the circuit. The 16 codes at tt equal those of an ideal rounding quantiser for the same inputs, except at the two ends: -0.570 V (25.6 LSB from the bottom) gave 25 instead of 26, and +0.570 V (998.4) gave 999 instead of 998. A line through those two quantised end codes is steeper than the transfer, which draws the sawtooth of up to 0.47 LSB. `make dnl` probes the transistors a quarter LSB apart at the stages' decision points against the model (doc/dnl.rst).
 
 ## Drawn core
 
@@ -77,23 +81,28 @@ The amplification to -0.4 V overshoots more than the one to +0.4 V because the n
 
 ## CI time
 
-The clean-clone .ci/run of 92c0c64 took 1449 s on this 8-core machine (the two signoff configurations run side by side). Its simulation runs, from the cpu_s figure that each testbench prints:
+The clean-clone .ci/run of 4d7bf5d took 2622 s on this 8-core machine (the two signoff configurations run side by side, and the converter's spec runs took 2309 s, its faults 211 s). Its simulation runs, from the cpu_s figure that each testbench prints:
 
 | testbench | runs | CPU-seconds |
 |---|---|---|
-| convert | 8 | 6101 |
-| residue | 15 | 1143 |
-| residue (drawn core) | 5 | 388 |
-| residue_check | 2 | 656 |
-| loop | 5 | 261 |
-| noise | 5 | 230 |
-| cmfb | 1 | 82 |
-| cmfb under the fault opamp_cmfb_sign | 1 | 79 |
-| pd | 1 | 30 |
-| startup | 5 | 15 |
-| all | 48 | 8985 (149.8 CPU-minutes) |
+| convert | 8 | 9130 |
+| residue | 15 | 1770 |
+| residue (drawn core) | 5 | 694 |
+| residue_check | 2 | 1013 |
+| model (decks and model runs of 5 corners) | 25 | 1279 |
+| flow | 1 | 595 |
+| loop | 5 | 395 |
+| noise | 5 | 455 |
+| cmfb | 1 | 131 |
+| pd | 1 | 42 |
+| startup | 5 | 20 |
+| logic | 1 | 7 |
+| model under the fault mdac_cf_one_size_off | 10 | 401 |
+| cmfb under the fault opamp_cmfb_sign | 1 | 110 |
+| logic under the fault controller_phi1e_with_phi1 | 1 | 6 |
+| all | 86 | 16048 (267.5 CPU-minutes) |
 
-The controller's testbench and the layout fault's LVS run no ngspice and are not in the table. doc/notes/residue_tolerances.rst, doc/notes/loop_cpu_time.rst and doc/notes/convert_cpu_time.rst record what was tried.
+That is over the aim of 200 CPU-minutes. The same convert deck took 1069 to 1402 CPU-seconds a run here against 763 in the CI run of 92c0c64 on the same machine, so the same work ran about 1.5 times slower than in that run, and the 45-minute bar was met with 77 s to spare. Two CPU cuts went into the model testbench before this run: its loop and noise runs share one transient (bench/model_blocks.sp), and the comparator thresholds come from a 2 us ramp. They brought the model testbench at tt from 388 CPU-seconds (CI run of 4632082, which took 2969 s) to 255. The layout fault's LVS runs no simulation and is not in the table. doc/notes/residue_tolerances.rst, doc/notes/loop_cpu_time.rst, doc/notes/convert_cpu_time.rst and doc/notes/flow_cpu_time.rst record what was tried.
 
 ## Crossings
 
@@ -101,11 +110,23 @@ The controller's testbench and the layout fault's LVS run no ngspice and are not
 
 ## Model
 
-The real-number model (model/, doc/model.rst) runs the controller's RTL with two stage models in Verilator, on a ramp of 18576 conversions and a coherent -1 dBFS sine of 4096 samples near Nyquist, and `python3 -m whiga.model PARAMS FOLDER` prints its SNDR, SFDR, ENOB, INL, DNL and Teff. `make model-check` runs it on ideal parameters: SNDR 61.01 dB against 60.96 dB for an ideal 10-bit quantiser, INL and DNL 0.000 LSB, every code equal to an ideal quantiser's. The parameters for sign-off come from block runs at each corner, which are not built yet, so the model's rows are not measured.
+The real-number model (model/, doc/model.rst) runs the controller's RTL with two stage models in Verilator, on a ramp of 18576 conversions and a coherent -1 dBFS sine of 4096 samples near Nyquist. Its residue follows equations (1) and (7) to (11) of the paper above (section II), with settling at each sub-phase's unity-gain frequency and the deficits that phiB and phiC start from. The model testbench (`python3 -m whiga.model_bench`, bench model of signoff/whiga.toml) takes every parameter from block runs at the same corner: loop gains, unity-gain frequencies, second-stage gate drives and sampled noise from the loop circuit, comparator thresholds against the ladder, and the sampling and feedback capacitance. It then runs the residue testbench only to compare. `make model` runs it at tt, ss_cold and ss_hot and draws the model's INL and DNL and the sine's spectrum with ss_hot parameters. `make model-check` runs the model on ideal parameters (SNDR 61.01 dB against 60.96 dB for an ideal 10-bit quantiser, INL and DNL 0.000 LSB).
+
+The equations were checked against the landed loop and residue figures before the model was written (doc/notes/model_dry_check.rst). From the sub-phase loop gains alone they gave Teff 31 to 46 dB above the residue testbench's, because the steps at the starts of phiB and phiC leave the later sub-phases a deficit of about 1% and 0.1% of the output, not 1/(1 + T).
+
+## Controller flow
+
+`make flow` runs flow/run.sh, which takes whiga_ctrl through the stock OpenROAD-flow-scripts on sky130hd at 40 MHz, with the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty together and a 5% derate, and prints the violations and the slack at each corner from the flow's own reports. The controller is 672 cells on a 116 um square die (doc/flow.rst).
+
+![whiga_ctrl routed by the stock OpenROAD flow](doc/plots/whiga_ctrl_layout.png)
+
+## Datasheet
+
+`make datasheet` writes doc/datasheet.md, with its plots, from the last `signoff run signoff/whiga.toml` in build/signoff/whiga. The committed datasheet comes from the CI run named above.
 
 ## Status
 
-signoff/pending lists what is not built yet: the model's parameter extraction from the block runs with its rows (SNDR, model agreement, INL) and its planted fault, the controller's OpenROAD flow and its slack rows, and the datasheet. Design failures met on the way, with their causes and fixes, are in doc/notes/, and the design review in doc/design_review.rst.
+signoff/pending holds one row: model_agreement at ss_cold and ss_hot, missed after three recorded attempts, with its best figures. Design failures met on the way, with their causes and fixes, are in doc/notes/, and the design review in doc/design_review.rst.
 
 ## Set-up and use
 
@@ -116,7 +137,7 @@ bash tools/setup.sh && make typ
 make test
 ```
 
-The first installs the Debian and Python packages, builds the controller for co-simulation and the model's harness, draws and extracts the op-amp core and runs the whole converter on transistors at the typical corner (`make typ`, about 12 CPU-minutes: 732 CPU-seconds at tt in the CI run named above, with eight runs side by side). The second runs the pytest cases and `signoff run` on every configuration in signoff/. `make corners` runs every bench at every corner with its mismatch samples, `make layout` draws the core and runs its DRC and LVS, `make crossings` runs the crossings, `make model-check` runs the model on ideal parameters, and `make sizing` rebuilds the gm/ID tables and prints the op-amp's device sizes. `make datasheet` writes doc/datasheet.md and its plots from the last `signoff run signoff/whiga.toml` in build/signoff/whiga, and fails if there is none.
+The first installs the Debian and Python packages, builds the controller for co-simulation and the model's harness, draws and extracts the op-amp core and runs the whole converter on transistors at the typical corner (`make typ`, about 12 CPU-minutes: 732 CPU-seconds at tt in the CI run named above, with eight runs side by side). The second runs the pytest cases and `signoff run` on every configuration in signoff/. `make corners` runs every bench at every corner with its mismatch samples, `make layout` draws the core and runs its DRC and LVS, `make crossings` runs the crossings, `make model` runs the model testbench at tt and the slow corners with its plots, `make model-check` runs the model on ideal parameters, `make dnl` runs the fine DC probe against the model (outside CI, doc/dnl.rst), `make flow` runs the controller's flow, and `make sizing` rebuilds the gm/ID tables and prints the op-amp's device sizes. `make datasheet` writes doc/datasheet.md and its plots from the last `signoff run signoff/whiga.toml` in build/signoff/whiga, and fails if there is none.
 
 ## Tools
 
@@ -125,6 +146,7 @@ The first installs the Debian and Python packages, builds the controller for co-
 | ngspice 45 (with XSPICE d_cosim) | every bench, on the kit's models |
 | Icarus Verilog | the controller, inside ngspice and in its own testbench |
 | Verilator 5 | the real-number model's harness |
+| OpenROAD-flow-scripts with OpenROAD and Yosys (read_slang) | the controller's place and route |
 | Python 3 with numpy and pytest | sizing, measurement code, tests |
 | gdstk | the op-amp core's layout script |
 | Magic, Netgen, KLayout | DRC, extraction and LVS of the core, run by signoff |
@@ -148,5 +170,7 @@ Every package that the specification names was served.
 | tests/ | pytest cases, with their inputs in tests/cases/ |
 | signoff/ | the sign-off configurations (converter and drawn core), the locked limits and the pending list |
 | crossings/ | the crossing corners, outside CI |
+| dnl/ | the fine DC probe's configuration, outside CI |
+| flow/ | the OpenROAD flow script of whiga_ctrl, its settings and constraints |
 | tools/ | set-up, plots, the datasheet generator, the CPU table, the finger merge of the extracted core |
 | doc/ | datasheet (generated), design review, crossings, design notes, plots |
