@@ -33,10 +33,15 @@ model-check: $(MODEL)
 	$(PYTHON) -m whiga.model tests/cases/model_ideal.params build/model/ideal --plots build/model/ideal
 
 # the model testbench at tt and the slow corners, then the datasheet's plots
-# of the model at ss_hot
+# of the model at ss_hot.
 MODEL_RUNS := build/model_runs
+# signoff sim exits non-zero while model_agreement is missed at the slow
+# corners (signoff/pending), so its status is printed and the plots are drawn
+# from the ss_hot run, which fails if that run gave no parameters
 model: build
-	signoff sim $(CONFIG) model --corner tt,ss_cold,ss_hot --samples 0 -j 3 --out $(MODEL_RUNS)
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ss_hot --samples 0 -j 3 --out $(MODEL_RUNS) || \
+	  echo "make model: signoff sim exited non-zero, see the rows above"
+	test -s $(MODEL_RUNS)/spec/model/ss_hot/model.params
 	$(PYTHON) -m whiga.model $(MODEL_RUNS)/spec/model/ss_hot/model.params build/model/plots \
 	  --plots doc/plots --title "Model with ss_hot parameters (make model at $$(git rev-parse --short HEAD))"
 

@@ -115,8 +115,8 @@ The landed converter was read at a design review (every leaf netlist, the conver
    * - D3
      - The text put a one-LSB step at mid-scale down to the circuit. The 16 codes equal an ideal quantiser's codes except at the end inputs, and the endpoint fit through quantised end codes draws the sawtooth.
      - low
-     - The transfer plot shows the code less the ideal quantiser's code beside the endpoint error, and the README says what the error is. The static linearity at the stages' decision points comes with the model.
-     - tools/plot_convert.py; ideal quantiser case in tests/test_linearity.py
+     - The transfer plot shows the code less the ideal quantiser's code beside the endpoint error, and the README says what the error is. ``make dnl`` probes the transistors a quarter LSB apart at the stages' decision points against the model (doc/dnl.rst).
+     - tools/plot_convert.py; ideal quantiser case in tests/test_linearity.py; make dnl
    * - D4
      - The residue testbench printed TA and Teff but not the loop gain after one iteration.
      - low

@@ -139,6 +139,17 @@ def analyse(results):
     return {"codes": codes, "dnl": dnl, "inl": inl, "sine": sine, "teff_db": ramp_teff}
 
 
+def _save(fig, path):
+    """PNG as a 64-colour palette image, which keeps a committed plot small."""
+    import io
+
+    from PIL import Image
+    buffer = io.BytesIO()
+    fig.savefig(buffer, format="png", dpi=150)
+    buffer.seek(0)
+    Image.open(buffer).convert("RGB").quantize(colors=64).save(path, optimize=True)
+
+
 def plot(figures, folder, title):
     import matplotlib
     matplotlib.use("Agg")
@@ -159,7 +170,7 @@ def plot(figures, folder, title):
     top.set_title(f"{title}\nDNL and endpoint INL from a ramp's histogram, end codes excluded",
                   fontsize=10)
     fig.tight_layout()
-    fig.savefig(folder / "model_inl_dnl.png", dpi=150)
+    _save(fig, folder / "model_inl_dnl.png")
     plt.close(fig)
 
     sine = figures["sine"]
@@ -181,7 +192,7 @@ def plot(figures, folder, title):
               transform=axis.transAxes, va="top", fontsize=9,
               bbox={"facecolor": "white", "edgecolor": "0.7"})
     fig.tight_layout()
-    fig.savefig(folder / "model_spectrum.png", dpi=150)
+    _save(fig, folder / "model_spectrum.png")
     plt.close(fig)
 
 
