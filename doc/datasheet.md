@@ -4,7 +4,7 @@
 
 WHIGA is a fully differential 10-bit, 250 kS/s algorithmic ADC for SKY130 with 1.8 V devices, made for the readout channel of a duty-cycled sensor chip. It is powered down between bursts and converts correctly from 2 us after power-down release. Two identical stages pass the residue back and forth. Each has a 1.5-bit sub-converter and a residue amplifier with iterative gain enhancement as in "Iterative Gain Enhancement in an Algorithmic ADC" (section II). The second stage of its op-amp is three matched common-source devices MA, MB and MC, held in turn on the sub-phases phiA, phiB and phiC of the amplifying phase, and each later sub-phase corrects the error that the earlier ones left. There is no trim.
 
-The figures come from `signoff run signoff/whiga.toml`, whose report is dated 2026-12-21 11:27 UTC and gives the verdict OPEN. The run was read in the work tree at commit cf38fa7, without uncommitted changes. The 23 source files that the run hashed match the tree.
+The figures come from `signoff run signoff/whiga.toml`, whose report is dated 2026-12-21 15:16 UTC and gives the verdict OPEN. The run was read in the work tree at commit 22a351f, without uncommitted changes. The 27 source files that the run hashed match the tree.
 
 ## Characteristics
 
@@ -117,25 +117,25 @@ The table gives every row with its worst value over the corners and samples that
 | 16 DC inputs after a two-point endpoint fit, fixed-seed mismatch samples | at most 2 | LSB | 0.7308 | tt sample 2 | +1.2692 | schematic | met on the schematic |
 | effective loop gain of the residue amplifier with two iterations | at least 60 | dB | 106.8 | ff_hot | +46.8 | schematic | met on the schematic |
 | effective loop gain with two iterations, fixed-seed mismatch samples | at least 60 | dB | 112.6 | tt sample 8 | +52.6 | schematic | met on the schematic |
-| phase margin in the phiA feedback configuration | at least 55 | deg | 70.278 | ff_cold | +15.278 | schematic | met on the schematic |
-| phase margin in the phiB feedback configuration | at least 55 | deg | 72.003 | ff_cold | +17.003 | schematic | met on the schematic |
-| phase margin in the phiC feedback configuration | at least 55 | deg | 76.297 | ff_cold | +21.297 | schematic | met on the schematic |
-| phase margin of the common-mode feedback loop during phi2 | at least 45 | deg | 55.856 | ff_cold | +10.856 | schematic | met on the schematic |
+| phase margin in the phiA feedback configuration | at least 55 | deg | 70.303 | ff_cold | +15.303 | schematic | met on the schematic |
+| phase margin in the phiB feedback configuration | at least 55 | deg | 72.074 | ff_cold | +17.074 | schematic | met on the schematic |
+| phase margin in the phiC feedback configuration | at least 55 | deg | 76.344 | ff_cold | +21.344 | schematic | met on the schematic |
+| phase margin of the common-mode feedback loop during phi2 | at least 45 | deg | 55.933 | ff_cold | +10.933 | schematic | met on the schematic |
 | bias reference within 5% of its final current after power-down release | at most 1 | us | 0.23856 | ss_hot | +0.76144 | schematic | met on the schematic |
 | code of a conversion started 2 us after power-down release, against the settled code of the same input | at most 2 | LSB | 1 | ss_hot | +1 | schematic | met on the schematic |
 | analog supply current in power-down with the clock stopped | at most 200 | nA | 54.819 | ff_hot | +145.181 | schematic | met on the schematic |
 | VDDA power at 250 kS/s over the 16 steady conversions | at most 2 | mW | 0.7832 | tt | +1.2168 | schematic | met on the schematic |
-| SNDR, -1 dBFS sine near Nyquist, from the model | at least 57 | dB |  |  |  | model | not measured |
-| model against transistors, effective loop gain with two iterations | at most 3 | dB |  |  |  | model | not measured |
-| INL from the model (stretch) | at most 0.5 | LSB |  |  |  | model | not measured (stretch) |
-| input-referred noise, an estimate from .noise (stretch) | at most 250 | uV | 322.53 | ff_hot | -72.53 | schematic | missed on the schematic (stretch) |
+| SNDR, -1 dBFS sine near Nyquist, from the model | at least 57 | dB | 57.76 | ss_hot | +0.76 | model | met on the schematic |
+| model against transistors, effective loop gain with two iterations | at most 3 | dB | 41.53 | ss_cold | -38.53 | model | missed on the schematic |
+| INL from the model (stretch) | at most 0.5 | LSB | 0.3808 | ff_hot | +0.1192 | model | met on the schematic (stretch) |
+| input-referred noise, an estimate from .noise (stretch) | at most 250 | uV | 322.48 | ff_hot | -72.48 | schematic | missed on the schematic (stretch) |
 | failures of the self-checking bench around the model | at most 0 |  | 0 | tt | 0 | RTL | met |
 | unknown outputs after reset in Icarus | at most 0 |  | 0 | tt | 0 | RTL | met |
-| routing and DRC violations after the stock OpenROAD flow | at most 0 |  |  |  |  | flow | not measured |
-| setup slack at the slow corner with a 5% derate | at least 0 | ns |  |  |  | flow | not measured |
-| hold slack at the slow corner with a 5% derate | at least 0 | ns |  |  |  | flow | not measured |
-| setup slack at the fast corner with a 5% derate | at least 0 | ns |  |  |  | flow | not measured |
-| hold slack at the fast corner with a 5% derate | at least 0 | ns |  |  |  | flow | not measured |
+| routing and DRC violations after the stock OpenROAD flow | at most 0 |  | 0 | tt | 0 | flow | met |
+| setup slack at the slow corner with a 5% derate | at least 0 | ns | 1.542 | tt | +1.542 | flow | met |
+| hold slack at the slow corner with a 5% derate | at least 0 | ns | 0.6068 | tt | +0.6068 | flow | met |
+| setup slack at the fast corner with a 5% derate | at least 0 | ns | 4.203 | tt | +4.203 | flow | met |
+| hold slack at the fast corner with a 5% derate | at least 0 | ns | 0.1103 | tt | +0.1103 | flow | met |
 | output common-mode error after 8 us of idle frames, from a CMFB node left 0.5 V low | at most 20 | mV | 2.045 | ff_hot | +17.955 | schematic | met on the schematic |
 | effective loop gain against a run at ten times tighter tolerances | at most 0.5 | dB | 0.07329 | ss_hot | +0.42671 | schematic | met on the schematic |
 
@@ -173,10 +173,10 @@ The loop testbench holds the switches in each sub-phase's configuration inside t
 | Corner | phiA (deg) | phiB (deg) | phiC (deg) | Common mode (deg) |
 |---|---|---|---|---|
 | tt | 80.8 | 81.6 | 86.2 | 67.5 |
-| ss_cold | 89.7 | 89.4 | 95.0 | 71.6 |
-| ss_hot | 96.9 | 96.7 | 103.1 | 69.4 |
-| ff_hot | 79.5 | 80.7 | 85.4 | 65.2 |
-| ff_cold | 70.3 | 72.0 | 76.3 | 55.9 |
+| ss_cold | 89.7 | 89.5 | 95.1 | 71.7 |
+| ss_hot | 96.9 | 96.8 | 103.2 | 69.3 |
+| ff_hot | 79.5 | 80.7 | 85.4 | 65.3 |
+| ff_cold | 70.3 | 72.1 | 76.3 | 55.9 |
 
 ![Phase margin of each sub-phase and of the common-mode loop at each corner](plots/phase_margins.png)
 
@@ -188,8 +188,8 @@ These figures are an estimate from .noise, because ngspice has no periodic noise
 |---|---|---|---|
 | tt | 290 | 117 | 265 |
 | ss_cold | 256 | 103 | 234 |
-| ss_hot | 317 | 128 | 290 |
-| ff_hot | 323 | 128 | 296 |
+| ss_hot | 318 | 128 | 290 |
+| ff_hot | 322 | 128 | 296 |
 | ff_cold | 260 | 103 | 239 |
 
 ### Offset and gain error
@@ -211,9 +211,9 @@ Untrimmed offset and gain error come from the line through the codes of the lowe
 
 ![Codes of the 16 DC inputs and the wake conversion at tt, with the error after the endpoint fit and the code less an ideal quantiser's](plots/convert_tt.png)
 
-INL and DNL from the model: not written yet (make model writes doc/plots/model_inl_dnl.png).
+![INL and DNL from the model](plots/model_inl_dnl.png)
 
-Spectrum of a sine from the model: not written yet (make model writes doc/plots/model_spectrum.png).
+![Spectrum of a sine from the model](plots/model_spectrum.png)
 
 ![Layout of the op-amp core](plots/whiga_opamp_layout.png)
 
