@@ -1,5 +1,4 @@
-"""Model testbench: block runs at one corner, the model's parameters from them,
-the transistors' residue run, and the model on its ramp and sine."""
+"""Model testbench: the model's parameters from block runs at one corner."""
 
 import math
 import os

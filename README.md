@@ -102,7 +102,7 @@ The clean-clone .ci/run of 4d7bf5d took 2622 s on this 8-core machine (the two s
 | logic under the fault controller_phi1e_with_phi1 | 1 | 6 |
 | all | 86 | 16048 (267.5 CPU-minutes) |
 
-That is over the aim of 200 CPU-minutes. The same convert deck took 1069 to 1402 CPU-seconds a run here against 763 in the CI run of 92c0c64 on the same machine, so the same work ran about 1.5 times slower than in that run, and the 45-minute bar was met with 77 s to spare. Two CPU cuts went into the model testbench before this run: its loop and noise runs share one transient (bench/model_blocks.sp), and the comparator thresholds come from a 2 us ramp. They brought the model testbench at tt from 388 CPU-seconds (CI run of 4632082, which took 2969 s) to 255. The layout fault's LVS runs no simulation and is not in the table. doc/notes/residue_tolerances.rst, doc/notes/loop_cpu_time.rst, doc/notes/convert_cpu_time.rst and doc/notes/flow_cpu_time.rst record what was tried.
+That is over the aim of 200 CPU-minutes. The same convert deck took 1069 to 1402 CPU-seconds a run here against 763 in the CI run of 92c0c64 on the same machine, so the same work ran about 1.5 times slower than in that run, and the 45-minute bar was met with 78 s to spare. Two CPU cuts went into the model testbench before this run: its loop and noise runs share one transient (bench/model_blocks.sp), and the comparator thresholds come from a 2 us ramp. They brought the model testbench at tt from 388 CPU-seconds (CI run of 4632082, which took 2969 s) to 255. The layout fault's LVS runs no simulation and is not in the table. doc/notes/residue_tolerances.rst, doc/notes/loop_cpu_time.rst, doc/notes/convert_cpu_time.rst and doc/notes/flow_cpu_time.rst record what was tried.
 
 ## Crossings
 
