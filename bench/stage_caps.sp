@@ -3,22 +3,38 @@ whiga stage_caps: sampling and feedback capacitance of one stage in phi2
 * The summing nodes sit at VCMI's level behind ammeters. A 1 V ac step on
 * VCM reaches them through the sampling capacitors (DACZ), one on the outputs
 * through the feedback capacitors, so each current is that capacitance at the
-* corner, with its wiring and switches.
+* corner, with its wiring and switches. Supplies, references and controls
+* come through the source impedances of the other testbenches. The 0 V
+* ammeters on the summing nodes are the measurement, and no next stage is
+* loaded because the capacitances are read at a node held still.
 
-vvdda vdda 0 {vdd}
-vvcm vcm 0 dc 0.9 ac 0
-vvrefp vrefp 0 1.2
-vvrefn vrefn 0 0.6
-vvcmi vcmi 0 0.2
-vinp inp 0 0.9
-vinn inn 0 0.9
+vvdda vdda_src 0 {vdd}
+rvdda vdda_src vdda 0.5
+vvcm vcm_src 0 dc 0.9 ac 0
+rvcm vcm_src vcm 10
+vvrefp vrefp_src 0 1.2
+rvrefp vrefp_src vrefp 10
+vvrefn vrefn_src 0 0.6
+rvrefn vrefn_src vrefn 10
+vvcmi vcmi_src 0 0.2
+rvcmi vcmi_src vcmi 10
+vinp inp_src 0 0.9
+rinp inp_src inp 100
+vinn inn_src 0 0.9
+rinn inn_src inn 100
 vsump sump 0 dc 0.2
 vsumn sumn 0 dc 0.2
-voutp outp 0 dc 0.9 ac 0
-voutn outn 0 dc 0.9 ac 0
-vphi2 phi2 0 {vdd}
-vdacz dacz 0 {vdd}
-vlow low 0 0
+* op-amp outputs, at about the op-amp's closed-loop output resistance
+voutp outp_src 0 dc 0.9 ac 0
+routp outp_src outp 100
+voutn outn_src 0 dc 0.9 ac 0
+routn outn_src outn 100
+vphi2 phi2_src 0 {vdd}
+rphi2 phi2_src phi2 100
+vdacz dacz_src 0 {vdd}
+rdacz dacz_src dacz 100
+vlow low_src 0 0
+rlow low_src low 100
 
 xmdac vdda 0 inp inn sump sumn outp outn vrefp vrefn vcm vcmi low low phi2 low low dacz whiga_mdac
 

@@ -225,4 +225,4 @@ The model testbench (bench ``model`` of signoff/whiga.toml, ``python3 -m whiga.m
 
 vref is the system's 0.6 V and temp_k the corner's temperature. Both stages take the same figures, because they are one netlist. The bench prints sndr_db, inl_lsb, dnl_lsb, teff_error_db (the model's Teff against the residue testbench's) and the parameters that it derived. hold_a and hold_b are the deficits that phiB and phiC start from, less what the loop gains alone leave (doc/notes/model_dry_check.rst). At the slow corners the model's Teff stays apart from the transistors' (doc/notes/model_agreement.rst).
 
-The planted fault mdac_cf_one_size_off draws both feedback capacitors 1 um narrow. The model testbench reads CF at 8% under CS, so the stage gain is 2.09, and the SNDR at ss_hot falls to about 39 dB.
+The planted fault mdac_cf_one_size_off draws both feedback capacitors 1 um narrow. The model testbench reads CF at 8% under CS, so the stage gain is 2.088, and the SNDR falls to 38.7 dB at ss_cold and ss_hot (clean-clone CI runs of 4d7bf5d and 7ec35ad).
