@@ -1,6 +1,7 @@
-whiga residue: one stage in phi2 between its input and the next stage
+whiga residue: one stage in phi2 between its input and the next stage, three residue steps in both orders
 
 .include $ROOT/bench/residue_circuit.inc
+.include $ROOT/bench/residue_steps.inc
 
 * blocks around the op-amp, from their schematics where a configuration
 * does not supply them
@@ -17,20 +18,9 @@ set wr_vecnames
 save phi2 phia phib phic phir nphi1e outp outn sump sumn
 
 option reltol=$&reltol_run vntol=$&vntol_run abstol=$&abstol_run chgtol=$&chgtol_run method=gear klu
-tran $&step_run 1310n
-* PHIA also covers phi1; the sub-phase phiA is its part inside phi2
-let phia = v(phia)*v(phi2)/vecmax(v(phi2))
-let phib = v(phib)
-let phic = v(phic)
-let phir = v(phir)
-let phi1e_next = v(nphi1e)
-let vo = v(outp) - v(outn)
-let ve = v(sump) - v(sumn)
-wrdata residue.txt phia phib phic phir phi1e_next vo ve
-meas tran vo_a find vo at=499n
-meas tran vo_c find vo at=687n
-echo "vo_end_a = $&vo_a"
-echo "vo_end_c = $&vo_c"
+tran $&step_run 5510n
+set residue_file = residue.txt
+.include $ROOT/bench/residue_waves.inc
 shell sh $ROOT/bench/cpu_seconds.sh
 .endc
 

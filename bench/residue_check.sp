@@ -1,6 +1,7 @@
-whiga residue_check: effective loop gain against a run at ten times tighter tolerances
+whiga residue_check: effective loop gain of the 0.4 V pair against a run at ten times tighter tolerances
 
 .include $ROOT/bench/residue_circuit.inc
+.include $ROOT/bench/residue_pair.inc
 
 * blocks around the op-amp, from their schematics where a configuration
 * does not supply them
@@ -18,19 +19,8 @@ save phi2 phia phib phic phir nphi1e outp outn sump sumn
 
 option reltol=$&reltol_run vntol=$&vntol_run abstol=$&abstol_run chgtol=$&chgtol_run method=gear klu
 tran $&step_run 1310n
-* PHIA also covers phi1; the sub-phase phiA is its part inside phi2
-let phia = v(phia)*v(phi2)/vecmax(v(phi2))
-let phib = v(phib)
-let phic = v(phic)
-let phir = v(phir)
-let phi1e_next = v(nphi1e)
-let vo = v(outp) - v(outn)
-let ve = v(sump) - v(sumn)
-wrdata residue.txt phia phib phic phir phi1e_next vo ve
-meas tran vo_a find vo at=499n
-meas tran vo_c find vo at=687n
-echo "vo_end_a = $&vo_a"
-echo "vo_end_c = $&vo_c"
+set residue_file = residue.txt
+.include $ROOT/bench/residue_waves.inc
 
 * every tolerance and the step cap a tenth of the run above
 let reltol_tight = reltol_run / 10
@@ -40,14 +30,8 @@ let chgtol_tight = chgtol_run / 10
 let step_tight = step_run / 10
 option reltol=$&reltol_tight vntol=$&vntol_tight abstol=$&abstol_tight chgtol=$&chgtol_tight method=gear klu
 tran $&step_tight 1310n
-let phia = v(phia)*v(phi2)/vecmax(v(phi2))
-let phib = v(phib)
-let phic = v(phic)
-let phir = v(phir)
-let phi1e_next = v(nphi1e)
-let vo = v(outp) - v(outn)
-let ve = v(sump) - v(sumn)
-wrdata residue_tight.txt phia phib phic phir phi1e_next vo ve
+set residue_file = residue_tight.txt
+.include $ROOT/bench/residue_waves.inc
 shell sh $ROOT/bench/cpu_seconds.sh
 .endc
 

@@ -34,15 +34,17 @@ def grid(stop, step, intervals):
     return np.unique(np.concatenate((np.arange(0.0, stop, step), corners)))
 
 
-# residue bench: amplifications in the slots starting at 1200 ns and 2000 ns
+# residue bench: amplifications in slots 800 ns apart from 1200 ns on
 
-SLOTS = (1200e-9, 2000e-9)
+FIRST_SLOT = 1200e-9
+SLOT_PITCH = 800e-9
+STEP_TARGETS = (0.3, -0.3, 0.3, 0.4, -0.4, 0.4, 0.5, -0.5, 0.5)
 
 
-def residue_phases(swap_bc=False, phia_ns=187.5):
+def residue_phases(count=2, swap_bc=False, phia_ns=187.5):
     ns = 1e-9
     phases = {"phia": [], "phib": [], "phic": [], "phir": [], "phi1e_next": []}
-    for slot in SLOTS:
+    for slot in FIRST_SLOT + SLOT_PITCH * np.arange(count):
         phi1 = (slot - 400 * ns + 12.5 * ns, slot)
         phases["phia"] += [phi1, (slot + 12.5 * ns, slot + 12.5 * ns + phia_ns * ns)]
         sub_b = (slot + 212.5 * ns, slot + 300 * ns)
@@ -55,29 +57,38 @@ def residue_phases(swap_bc=False, phia_ns=187.5):
     return phases
 
 
-def residue_run(path, ta_db=30.0, gain_b_db=30.0, gain_c_db=30.0, ideal=False,
-                swap_bc=False, flip_ve=False, phia_ns=187.5, overshoot=(0.0, 0.0), tau=20e-9):
-    """Two amplifications (residue +0.4 V and -0.4 V).
+def residue_waves(path, targets, gains, ideal=False, swap_bc=False, flip_ve=False, phia_ns=187.5,
+                  overshoot=None, tau=20e-9, tail=None):
+    """Amplifications to the given residues, each with its own (ta_db,
+    gain_b_db, gain_c_db).
 
     The loop gain at the end of phiA is exactly ta_db, and |vE| falls by
-    gain_b_db in phiB and by gain_c_db in phiC, so T1 = (TA + 1) * GB - 1 and
-    Teff = (TA + 1) * GB * GC - 1 exactly. Each step of vO in phiA may
+    gain_b_db in phiB and by gain_c_db in phiC. Each step of vO in phiA may
     overshoot by the given volts, decaying with tau from the first grid point
-    of the step.
+    of the step. tail = (amplification, amplitude_v, tau_s) adds
+    amplitude exp(-(t - ts)/tau) to vE in that amplification's phiC, where ts
+    is the phiC sample that whiga.residue takes.
     """
     ns = 1e-9
-    phases = residue_phases(swap_bc, phia_ns)
+    count = len(targets)
+    phases = residue_phases(count, swap_bc, phia_ns)
     intervals = [interval for name in phases for interval in phases[name]]
-    time = grid(2400 * ns, 1 * ns, intervals)
+    stop = FIRST_SLOT + SLOT_PITCH * count
+    # the phiC samples that whiga.residue takes, 0.3 ns ahead of the phi1e
+    # edge, and 5 ns before them are points of the grid
+    samples = FIRST_SLOT + SLOT_PITCH * np.arange(count) + (387.5 - 0.3) * ns
+    time = np.union1d(grid(stop, 1 * ns, intervals), np.concatenate((samples, samples - 5 * ns)))
     columns = {"time": time}
     for name, pulses in phases.items():
         columns[name] = square(time, pulses)
 
-    ta = 10 ** (ta_db / 20)
-    gain_b, gain_c = 10 ** (gain_b_db / 20), 10 ** (gain_c_db / 20)
+    overshoot = overshoot or (0.0,) * count
     vo = np.zeros_like(time)
     ve = np.zeros_like(time)
-    for slot, target, excess in zip(SLOTS, (0.4, -0.4), overshoot):
+    for number, (target, (ta_db, gain_b_db, gain_c_db), excess) in enumerate(zip(targets, gains, overshoot)):
+        slot = FIRST_SLOT + SLOT_PITCH * number
+        ta = 10 ** (ta_db / 20)
+        gain_b, gain_c = 10 ** (gain_b_db / 20), 10 ** (gain_c_db / 20)
         error_a = 0.0 if ideal else -BETA * target / (ta + 1)
         levels = [(slot + 12.5 * ns, error_a),
                   (slot + 212.5 * ns, error_a / gain_b),
@@ -85,15 +96,47 @@ def residue_run(path, ta_db=30.0, gain_b_db=30.0, gain_c_db=30.0, ideal=False,
         for position, (start, error) in enumerate(levels):
             end = levels[position + 1][0] if position + 1 < len(levels) else slot + 400 * ns
             inside = (time >= start + 5 * ns) & (time < end)
-            ve[inside] = -error if flip_ve else error
-            vo[inside] = target + error / BETA
+            ve[inside] = error
+            if position == 2 and tail and tail[0] == number:
+                ve[inside] += tail[1] * np.exp(-(time[inside] - samples[number]) / tail[2])
+            vo[inside] = target + ve[inside] / BETA
             if position == 0 and excess:
                 first = time[inside][0]
                 vo[inside] += math.copysign(excess, target) * np.exp(-(time[inside] - first) / tau)
     columns["vo"] = vo
-    columns["ve"] = ve
+    columns["ve"] = -ve if flip_ve else ve
     write_wrdata(path, columns)
-    return (ta + 1) * gain_b * gain_c - 1
+
+
+def residue_run(path, ta_db=30.0, gain_b_db=30.0, gain_c_db=30.0, **options):
+    """Two amplifications (residue +0.4 V and -0.4 V) with equal loop gains,
+    so T1 = (TA + 1) * GB - 1 and Teff = (TA + 1) * GB * GC - 1 exactly."""
+    residue_waves(path, (0.4, -0.4), [(ta_db, gain_b_db, gain_c_db)] * 2, **options)
+    ta = 10 ** (ta_db / 20)
+    return (ta + 1) * 10 ** (gain_b_db / 20) * 10 ** (gain_c_db / 20) - 1
+
+
+def step_error(gains):
+    """Summing-node error at the phiC sample per volt of residue, over beta."""
+    ta_db, gain_b_db, gain_c_db = gains
+    return 1.0 / ((10 ** (ta_db / 20) + 1) * 10 ** (gain_b_db / 20) * 10 ** (gain_c_db / 20))
+
+
+def steps_run(path, gains, **options):
+    """Nine amplifications, residues of 0.3, 0.4 and 0.5 V each as +v, -v, +v,
+    amplification k with gains[k].
+
+    Returns Teff of the six cases in dB. A pair of opposite residues with
+    phiC errors of v/Gi and v/Gj gives dvO = 2v - v (1/Gi + 1/Gj) and
+    beta dvE = beta v (1/Gi + 1/Gj), so Teff = 2 / (1/Gi + 1/Gj) - 1.
+    """
+    residue_waves(path, STEP_TARGETS, gains, **options)
+    expected = []
+    for group in range(3):
+        for first in (3 * group, 3 * group + 1):
+            total = step_error(gains[first]) + step_error(gains[first + 1])
+            expected.append(20 * math.log10(2 / total - 1))
+    return expected
 
 
 # convert bench: 18 frames of 4 us after ready

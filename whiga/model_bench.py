@@ -168,10 +168,11 @@ def main(argv=None):
         values = parameters(blocks["model_blocks"], blocks["model_blocks"], blocks["comparator"], blocks["stage_caps"], float(temp))
         write_parameters(values, folder / "model.params")
 
-        # the transistors' effective loop gain, only to compare
-        run_deck("residue", folder, header, netlist)
-        from whiga.residue import analyse
-        transistor = analyse(folder / "residue")["teff_db"]
+        # the transistors' effective loop gain, only to compare, from the 0.4 V
+        # pair whose amplitude the loop run's parameters come from
+        run_deck("residue_pair", folder, header, netlist)
+        from whiga.residue import analyse_pair
+        transistor = analyse_pair(folder / "residue_pair")["teff_db"]
 
         model = model_figures(folder / "model.params", folder / "model", plots)
         for name in ("sndr_db", "inl_lsb", "teff_db"):

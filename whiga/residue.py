@@ -1,5 +1,6 @@
-"""Effective loop gain of the residue amplifier (residue.txt, and residue_tight.txt
-at ten times tighter tolerances)."""
+"""Effective loop gain of the residue amplifier: six cases of three residue
+steps (residue.txt of the residue testbench), or the 0.4 V pair of the
+residue_check and model testbenches (residue.txt and residue_tight.txt)."""
 
 import math
 import os
@@ -29,6 +30,11 @@ STEP_DB = 15.0
 # band around the end-of-phiA value in which vO counts as settled
 SETTLE_V = 1e-3
 
+# residue steps of the six-case run, and how much earlier the drift's
+# second Teff is taken
+STEPS = 3
+DRIFT_NS = 5.0
+
 
 def _threshold(values, name):
     low, high = float(np.min(values)), float(np.max(values))
@@ -42,7 +48,7 @@ def _check(width, nominal, name):
         raise MeasurementError(f"{name} is {width * 1e9:.2f} ns wide, expected {nominal} ns")
 
 
-def amplification_samples(data):
+def amplification_samples(data, count=2):
     """Read the phase edges and return the sample times of each amplification.
 
     Each amplification gives (start of phiA, end of phiA, end of phiB, phiC
@@ -54,8 +60,8 @@ def amplification_samples(data):
              for name in ("phia", "phib", "phic", "phir", "phi1e_next")}
 
     b_starts, b_ends = edges["phib"]
-    if len(b_starts) != 2:
-        raise MeasurementError(f"{len(b_starts)} phiB pulses, expected two amplifications")
+    if len(b_starts) != count:
+        raise MeasurementError(f"{len(b_starts)} phiB pulses, expected {count} amplifications")
 
     samples = []
     for b_start, b_end in zip(b_starts, b_ends):
@@ -101,32 +107,37 @@ def _db(ratio):
     return math.inf if ratio == math.inf else 20.0 * math.log10(ratio)
 
 
-def loop_gain(data):
-    """Return the loop gains in dB: teff_db, t1_db after one iteration, ta_db.
+def pair_gains(data, first, second, shift=0.0):
+    """Loop gains in dB of one pair of opposite amplifications.
 
     dvX is the first amplification's value less the second's, sampled at the
     end of phiA (A), the end of phiB (B) and in phiC (C). With
     beta = (dvE_A - dvE_C) / (dvO_A - dvO_C), the loop gain at each sample is
     |beta dvO / dvE|: TA at A, T1 at B and Teff at C. An ideal residue, whose
-    summing-node difference is exactly zero, has infinite loop gain and
-    returns inf.
+    summing-node difference is exactly zero, has infinite loop gain. shift
+    moves the phiC sample earlier by that many seconds; the fall of |dvE| at
+    each sub-phase is checked only at the true samples.
     """
     time, vo, ve = data["time"], data["vo"], data["ve"]
-    first, second = amplification_samples(data)
+    first = list(first[1:])
+    second = list(second[1:])
+    first[2] -= shift
+    second[2] -= shift
 
     def difference(values, which):
         return value_at(time, values, first[which]) - value_at(time, values, second[which])
 
-    dvo = [difference(vo, which) for which in (1, 2, 3)]
-    dve = [difference(ve, which) for which in (1, 2, 3)]
+    dvo = [difference(vo, which) for which in (0, 1, 2)]
+    dve = [difference(ve, which) for which in (0, 1, 2)]
 
     step = 10.0 ** (STEP_DB / 20.0)
-    for earlier, later, name in ((dve[0], dve[1], "end of phiA to end of phiB"),
-                                 (dve[1], dve[2], "end of phiB to the phiC sample")):
-        if later != 0.0 and abs(earlier) < step * abs(later):
-            raise MeasurementError(
-                f"|dvE| falls only {_db(abs(earlier) / abs(later)):.1f} dB from {name}, "
-                f"at least {STEP_DB} dB needed")
+    if not shift:
+        for earlier, later, name in ((dve[0], dve[1], "end of phiA to end of phiB"),
+                                     (dve[1], dve[2], "end of phiB to the phiC sample")):
+            if later != 0.0 and abs(earlier) < step * abs(later):
+                raise MeasurementError(
+                    f"|dvE| falls only {_db(abs(earlier) / abs(later)):.1f} dB from {name}, "
+                    f"at least {STEP_DB} dB needed")
 
     gains = [math.inf if error == 0.0 else None for error in dve]
     if None in gains:
@@ -142,8 +153,62 @@ def loop_gain(data):
     return {"teff_db": _db(teff), "t1_db": _db(t1), "ta_db": _db(ta)}
 
 
-def phia_settling(data):
-    """Return (settle_ns, overshoot_mv), the worse of the two amplifications.
+def loop_gain(data):
+    """Loop gains in dB of the 0.4 V pair: teff_db, t1_db after one iteration, ta_db."""
+    first, second = amplification_samples(data)
+    return pair_gains(data, first, second)
+
+
+def _check_step(data, samples, group):
+    """The three amplifications of a step must reach +v, -v, +v at the phiC sample."""
+    time, vo = data["time"], data["vo"]
+    levels = [value_at(time, vo, sample[3]) for sample in samples]
+    size = abs(levels[0])
+    signs = [math.copysign(1.0, level) for level in levels]
+    if signs != [1.0, -1.0, 1.0] or any(abs(abs(level) - size) > 0.1 * size for level in levels):
+        raise MeasurementError(
+            f"step {group + 1} reaches {', '.join(f'{level:+.3f}' for level in levels)} V at the "
+            f"phiC samples, expected +v, -v, +v")
+    return size
+
+
+def step_cases(data):
+    """Teff of the six cases of three steps, each amplified as +v, -v, +v.
+
+    Returns a list of (step_v, order, gains, drift_db), where gains is the
+    case's pair_gains and drift_db |Teff at the sample - Teff DRIFT_NS
+    earlier|.
+    """
+    samples = amplification_samples(data, 3 * STEPS)
+    cases = []
+    for group in range(STEPS):
+        three = samples[3 * group:3 * group + 3]
+        size = _check_step(data, three, group)
+        for first, second, order in ((three[0], three[1], "+-"), (three[1], three[2], "-+")):
+            gains = pair_gains(data, first, second)
+            earlier = pair_gains(data, first, second, DRIFT_NS * 1e-9)["teff_db"]
+            at_sample = gains["teff_db"]
+            drift = 0.0 if at_sample == earlier else abs(at_sample - earlier)
+            cases.append((size, order, gains, drift))
+    return cases
+
+
+def step_figures(data):
+    """teff_db, the least of the six cases, with its t1_db and ta_db, the
+    spread of the six and the worst drift."""
+    cases = step_cases(data)
+    least = min(cases, key=lambda case: case[2]["teff_db"])
+    values = [case[2]["teff_db"] for case in cases]
+    spread = max(values) - least[2]["teff_db"]
+    figures = dict(least[2])
+    figures["teff_spread_db"] = 0.0 if math.isnan(spread) else spread
+    figures["teff_drift_db"] = max(case[3] for case in cases)
+    figures["teff_step_v"] = least[0]
+    return figures, cases
+
+
+def phia_settling(data, count=2):
+    """Return (settle_ns, overshoot_mv), the worst of the amplifications.
 
     settle_ns is the time from the start of phiA after which vO stays within
     SETTLE_V of its end-of-phiA value. overshoot_mv is the largest excursion
@@ -151,7 +216,7 @@ def phia_settling(data):
     """
     time, vo = data["time"], data["vo"]
     settle, overshoot = [], []
-    for start, end, _, _ in amplification_samples(data):
+    for start, end, _, _ in amplification_samples(data, count):
         final = value_at(time, vo, end)
         step = final - value_at(time, vo, start)
         if abs(step) < 10 * SETTLE_V:
@@ -171,7 +236,15 @@ def phia_settling(data):
 
 
 def analyse(folder):
-    """Loop gains and phiA settling of the run in residue.txt."""
+    """Loop gains of the six cases and phiA settling of the run in residue.txt."""
+    data = read_wrdata(os.path.join(folder, "residue.txt"), COLUMNS)
+    figures, cases = step_figures(data)
+    figures["phia_settle_ns"], figures["phia_overshoot_mv"] = phia_settling(data, 3 * STEPS)
+    return figures, cases
+
+
+def analyse_pair(folder):
+    """Loop gains and phiA settling of the 0.4 V pair in residue.txt."""
     data = read_wrdata(os.path.join(folder, "residue.txt"), COLUMNS)
     figures = loop_gain(data)
     figures["phia_settle_ns"], figures["phia_overshoot_mv"] = phia_settling(data)
@@ -179,7 +252,8 @@ def analyse(folder):
 
 
 def analyse_resolution(folder):
-    """Teff of residue.txt against the run at ten times tighter tolerances."""
+    """Teff of the 0.4 V pair in residue.txt against the run at ten times
+    tighter tolerances in residue_tight.txt."""
     teff = loop_gain(read_wrdata(os.path.join(folder, "residue.txt"), COLUMNS))["teff_db"]
     teff_tight = loop_gain(read_wrdata(os.path.join(folder, "residue_tight.txt"), COLUMNS))["teff_db"]
     agreement = 0.0 if teff == teff_tight else abs(teff - teff_tight)
@@ -195,10 +269,16 @@ def main(argv=None):
         print("whiga.residue: no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     try:
-        figures = analyse_resolution(folder) if tight else analyse(folder)
+        if tight:
+            figures, cases = analyse_resolution(folder), []
+        else:
+            figures, cases = analyse(folder)
     except MeasurementError as error:
         print(f"whiga.residue: {error}", file=sys.stderr)
         return 1
+    for size, order, gains, drift in cases:
+        print(f"case {size:.2f} V {order}: teff {gains['teff_db']:.4g} dB, t1 {gains['t1_db']:.4g} dB, "
+              f"ta {gains['ta_db']:.4g} dB, drift {drift:.3g} dB")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
     return 0

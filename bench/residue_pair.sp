@@ -1,0 +1,27 @@
+whiga residue_pair: one stage in phi2 between its input and the next stage, residues of +0.4 V and -0.4 V
+
+.include $ROOT/bench/residue_circuit.inc
+.include $ROOT/bench/residue_pair.inc
+
+* blocks around the op-amp, from their schematics where a configuration
+* does not supply them
+.include $ROOT/spice/whiga_opdrv.spice
+.include $ROOT/spice/whiga_mdac.spice
+.include $ROOT/spice/whiga_comparator.spice
+.include $ROOT/spice/whiga_ladder.spice
+.include $ROOT/spice/whiga_bias.spice
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save phi2 phia phib phic phir nphi1e outp outn sump sumn
+
+option reltol=$&reltol_run vntol=$&vntol_run abstol=$&abstol_run chgtol=$&chgtol_run method=gear klu
+tran $&step_run 1310n
+set residue_file = residue.txt
+.include $ROOT/bench/residue_waves.inc
+shell sh $ROOT/bench/cpu_seconds.sh
+.endc
+
+.end

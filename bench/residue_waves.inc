@@ -1,0 +1,10 @@
+* the waveforms that whiga.residue reads, written to $residue_file
+* PHIA also covers phi1; the sub-phase phiA is its part inside phi2
+let phia = v(phia)*v(phi2)/vecmax(v(phi2))
+let phib = v(phib)
+let phic = v(phic)
+let phir = v(phir)
+let phi1e_next = v(nphi1e)
+let vo = v(outp) - v(outn)
+let ve = v(sump) - v(sumn)
+wrdata $residue_file phia phib phic phir phi1e_next vo ve
