@@ -6,6 +6,7 @@ VVP := build/whiga_ctrl_cosim.vvp
 CLOCK := build/clock_40mhz.txt
 GDS := build/gds/whiga_opamp.gds
 MERGED := build/extracted/whiga_opamp_merged.spice
+EXTRACTED := build/extracted/whiga_opamp.spice
 MODEL := build/model/tb_whiga_model
 MODEL_SOURCES := model/lint.vlt model/whiga_model_pkg.sv rtl/whiga_ctrl.sv \
   model/whiga_stage_model.sv model/whiga_adc_model.sv model/tb_whiga_model.sv
@@ -75,7 +76,7 @@ gds:
 # merged_core makes signoff extract write Magic's netlist, not the merged one.
 EXTRACT = rm -f $(MERGED) && \
   signoff extract -D merged_core= signoff/core.toml whiga_opamp && \
-  $(PYTHON) tools/merge_fingers.py build/extracted/whiga_opamp.spice $(MERGED)
+  $(PYTHON) tools/merge_fingers.py $(EXTRACTED) $(MERGED)
 
 $(MERGED): $(GDS) spice/whiga_opamp.spice tools/merge_fingers.py
 	$(EXTRACT)
@@ -83,9 +84,11 @@ $(MERGED): $(GDS) spice/whiga_opamp.spice tools/merge_fingers.py
 extracted: gds
 	$(EXTRACT)
 
+# the P and N nets' capacitance in Magic's netlist, each pair within 5%
 layout: extracted
 	signoff run signoff/core.toml --only drc,lvs
 	$(PYTHON) tools/plot_layout.py $(GDS) doc/plots/whiga_opamp_layout.png "whiga_opamp, one stage's op-amp core"
+	$(PYTHON) -m whiga.pairs $(EXTRACTED)
 
 typ: build
 	signoff sim $(CONFIG) convert --corner tt --samples 0

@@ -34,9 +34,9 @@ XMNC ncm ncm VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.12 L=1 ad=0.325 as=0.325 pd=2
 * 1.12/1: one load unit, so each load carries 2 x I(XMPC)
 
 * switched-capacitor common-mode sense
-XCMP OUTP vctl sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 MF=1
-* 6.9 x 6.9: about 105 fF, sense capacitor
-XCMN OUTN vctl sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 MF=1
+XCMP vctl OUTP sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 MF=1
+* 6.9 x 6.9: about 105 fF, sense capacitor, bottom plate on the output
+XCMN vctl OUTN sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 MF=1
 * 6.9 x 6.9: as XCMP
 XCSP csp csq sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 MF=1
 * 6.9 x 6.9: equal to the sense capacitor, so each refresh removes half of a common-mode error
@@ -109,6 +109,25 @@ XMBN OUTN gbn VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=7.4 L=0.5 nf=5 ad=1.29 as=
 * 7.4/0.5, five fingers: MB, matched to MA
 XMCN OUTN gcn VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=7.4 L=0.5 nf=5 ad=1.29 as=1.29 pd=6.2 ps=6.2
 * 7.4/0.5, five fingers: MC, matched to MA
+
+* drawn dummies that share a diffusion with an output or a load drain
+XDSP1 OUTP VSSA VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=1.48 L=0.5 ad=0.429 as=0.429 pd=3.54 ps=3.54
+XDSP2 OUTP VSSA VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=1.48 L=0.5 ad=0.429 as=0.429 pd=3.54 ps=3.54
+XDSP3 OUTP VSSA VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=1.48 L=0.5 ad=0.429 as=0.429 pd=3.54 ps=3.54
+* 1.48/0.5: two restore the strip parity in the MA, MB, MC row, one closes its output end
+XDSN1 OUTN VSSA VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=1.48 L=0.5 ad=0.429 as=0.429 pd=3.54 ps=3.54
+XDSN2 OUTN VSSA VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=1.48 L=0.5 ad=0.429 as=0.429 pd=3.54 ps=3.54
+XDSN3 OUTN VSSA VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=1.48 L=0.5 ad=0.429 as=0.429 pd=3.54 ps=3.54
+* 1.48/0.5: as XDSP1 to XDSP3
+XDLP1 xp VSSA VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.12 L=1 ad=0.325 as=0.325 pd=2.82 ps=2.82
+XDLP2 xp VSSA VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.12 L=1 ad=0.325 as=0.325 pd=2.82 ps=2.82
+* 1.12/1: end dummies of the load rows on xp
+XDLN1 xn VSSA VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.12 L=1 ad=0.325 as=0.325 pd=2.82 ps=2.82
+XDLN2 xn VSSA VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.12 L=1 ad=0.325 as=0.325 pd=2.82 ps=2.82
+* 1.12/1: as XDLP1, XDLP2
+XDLC ncm VSSA VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.12 L=1 ad=0.325 as=0.325 pd=2.82 ps=2.82
+* 1.12/1: dummy beside XMNC on its drain
+
 * interstage switches, positive side
 XSAP xp phia gap VSSA sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 1/0.15: about 6 kOhm at ss_cold, pole far above the loop's crossover
@@ -156,14 +175,14 @@ XSR xp phir xn VSSA sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.
 * 1/0.15: shorts vX in 12.5 ns
 
 * Miller compensation
-XCCP OUTP zp sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5 MF=1
-* 15.5 x 15.5: about 0.5 pF, GBW near 45 MHz, so phiB and phiC settle past the phiR kick
-XCCN OUTN zn sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5 MF=1
+XCCP zp OUTP sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5 MF=1
+* 15.5 x 15.5: about 0.5 pF, GBW near 45 MHz, so phiB and phiC settle past the phiR kick; bottom plate on the output
+XCCN zn OUTN sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5 MF=1
 * 15.5 x 15.5: as XCCP
-XMZP zp pd_b xp VSSA sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* 0.5/0.5: triode, about 4 kOhm at tt, zero beyond the output pole
-XMZN zn pd_b xn VSSA sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* 0.5/0.5: as XMZP
+XRZP zp xp VSSA sky130_fd_pr__res_high_po_1p41 W=1.41 L=20
+* 1.41 x 20: nulling resistor at a kit width, no switch in series
+XRZN zn xn VSSA sky130_fd_pr__res_high_po_1p41 W=1.41 L=20
+* 1.41 x 20: as XRZP
 
 * output short in phi1
 XSON OUTP phi1 OUTN VSSA sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
