@@ -125,8 +125,8 @@ The landed converter was read at a design review (every leaf netlist, the conver
    * - D5
      - Once the op-amp has its layout key, a fault that patches only its schematic changes only the LVS reference.
      - high
-     - opamp_cmfb_sign patches the schematic and layout/whiga_opamp.py together and rebuilds the GDS. The planted layout fault layout_mirror_unit patches the layout script alone and is caught by LVS.
-     - opamp_cmfb_sign (cmfb_recovery at ff_hot on the drawn core); layout_mirror_unit (lvs)
+     - opamp_cmfb_sign patches the schematic and layout/whiga_opamp.py together and rebuilds the GDS. The planted layout fault layout_load_gate_vb3 patches the layout script alone and is caught by LVS.
+     - opamp_cmfb_sign (cmfb_recovery at ff_hot on the drawn core); layout_load_gate_vb3 (lvs)
    * - D6
      - Under a layout fault only nets labelled in the top cell can be reached, while the testbenches set or hold inner op-amp nets.
      - high

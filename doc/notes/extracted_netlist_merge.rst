@@ -94,11 +94,14 @@ the clean merged core (90 CPU-s, 2.05 on the unmerged core before), so the
 fault reaches the simulation. The fault check of signoff/whiga.toml itself,
 which first runs the whole specification on a clean copy, was not run.
 
-layout_mirror_unit draws a layout that does not match the schematic, so signoff
-extract writes no netlist for it. Its build runs ``make gds`` and then removes
-the unpatched merged netlist from the copy, so that nothing simulates it. LVS
-catches the fault on the GDS (XMPO1 at 145/1 and XMPO2 at 87/1 against 116/1),
-and ``signoff run signoff/core.toml --only faults`` passed.
+The planted layout fault draws a layout that does not match the schematic, so
+signoff extract writes no netlist for it. Its build runs ``make gds`` and then
+removes the unpatched merged netlist from the copy, so that nothing simulates
+it. The first drawing's fault, layout_mirror_unit, was caught by LVS on the GDS
+(XMPO1 at 145/1 and XMPO2 at 87/1 against 116/1), and ``signoff run
+signoff/core.toml --only faults`` passed. The mirrored drawing replaced it by
+layout_load_gate_vb3, since a slip in one half now has a twin in the other
+(doc/layout.rst).
 
 Mismatch samples were not run on the merged netlist. That mult sets the
 mismatch sigma and m does not was read from the kit's models and checked with

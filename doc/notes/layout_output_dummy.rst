@@ -13,3 +13,8 @@ The dummy at the output end now has a diffusion of its own, with every
 terminal on VSSA, and a P-tap between the two sides' dummies. The dummy at the
 source end still shares the VSSA strip. LVS then matched 74 devices and 20
 ports.
+
+The mirrored drawing goes the other way. Each side's row keeps its dummies in
+the one diffusion, the output-end dummy and the two that restore the strip
+parity included, and the schematic lists the three a side that touch the
+output (XDSP1 to XDSP3, XDSN1 to XDSN3), so that LVS sees them.

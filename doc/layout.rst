@@ -1,0 +1,202 @@
+Drawn op-amp core
+=================
+
+layout/whiga_opamp.py draws whiga_opamp as a mirror-symmetric pair. Every row
+is described by its P half, from the outer end to the axis, and an optional
+island on the axis. The N half is the mirror image of the P half with each net
+taken through the P-to-N map (OUTP and OUTN, INP and INN, xp and xn, gap and
+gan, gbp and gbn, gcp and gcn, zp and zn, csp and csn, csq and csr). A track or
+spine of a P net therefore has its N twin at the mirror position. Nets without
+a twin take the axis or a pair of spines at mirrored places. A device with an
+odd number of fingers and no twin (XMNC, XMPR, XMPC) either straddles the axis
+or is paired across it with another such device, which leaves a few tracks of
+ncm, vctl, rs, vb3 and IBIAS off the mirror.
+
+Every device size comes from the table SIZES at the top of the script, keyed by
+the schematic's instance names. The N-side instances mirror their P twins and
+are not listed. Devices drawn in one diffusion must share a finger size, which
+the script checks, and it refuses finger counts that its arrangements cannot
+hold (below). A resize changes the table and spice/whiga_opamp.spice together.
+
+Floorplan
+---------
+
+The rows are listed from the top. Each row has its gate contacts below and its
+strip contacts above, and two neighbouring rows share the met2 channel between
+them.
+
+==========================  ==================================================  ================================
+Row                         Devices                                             Beside it
+==========================  ==================================================  ================================
+Miller capacitors           XCCP, XCCN, bottom plates on OUTP and OUTN
+Second stage                MA, MB, MC of each side in one row, XMRB
+Interstage switches         XSAP to XSR and their N twins on one diffusion,     nulling resistors (upright)
+                            XDAP, XDBP, XPDAP, XPDBP
+First-stage loads (3 rows)  XMN1A, XMN1B, XMN2A, XMN2B, XMNC, XPDM, XPDV        hold capacitors, resistors
+Input pair (2 rows)         XMP1, XMP2, XMPI
+PMOS mirrors (2 rows)       XMPO1, XMPO2, XMPT, XMPB, XMPR, XMPC
+CMFB switches, PMOS         XTRP2, XTCP2, XTRP4, XTCP4, XSOP, XPDB, XPDC
+CMFB switches, NMOS         XTRP1, XTCP1, XTRP3, XTCP3, XSON
+Sense capacitors            XCSP, XCMP and their N twins
+==========================  ==================================================  ================================
+
+The width is set by the PMOS mirror rows (42.3 um with their well), and the
+nulling resistors stand at that edge. The hold capacitors stand in the wings beside the load
+rows, 10 um or more from the axis, because every spine that joins the rows
+above and below them must pass between them. Beside the input pair and the
+CMFB switches the wings stay empty for the same reason
+(doc/notes/layout_wing_capacitors.rst).
+
+Matching
+--------
+
+Each side's MA, MB and MC share one diffusion in the order ABCCB-AABCC-BAABC,
+where a dash is a dummy finger between an output strip and a source strip. The
+dummies restore the strip parity, so that each device has three source-left
+and two source-right fingers on the P side (two and three on the N side), and
+the three devices share one centroid. Both ends of the row are dummies in the
+same diffusion. The VB3 replica XMRB closes the inner end of the P row, and the
+N row has a dummy in its place.
+
+The first-stage loads and their reference XMNC sit in a grid of three rows
+around one centroid. The outer rows hold the load units, an xp unit left of
+the axis over an xn unit, and the mirror places xn over xp on the right; XMNC
+has its gate on the axis of the middle row. An odd count of units a side is
+drawn with an xn unit beside the reference and an xp unit at the axis of both
+outer rows, which keeps the column sums of xp and xn equal.
+
+The input pair is a cross-coupled quad of drain-sharing pairs in the tail well
+(XMP1 above XMP2 on the left, the other way round on the right), with the VB3
+replica input XMPI on the axis in its own well. The PMOS mirrors on IBIAS sit
+in two rows of drain-sharing pairs of XMPO1 and XMPO2 (ABBA in each half, one
+centroid). The tail pairs share that diffusion, and XMPB, XMPR and XMPC sit
+beside it.
+
+========================  ======================================
+Arrangement               Finger counts it takes
+========================  ======================================
+MA, MB, MC                five each, the order above
+input pair                a multiple of 4 for XMP1 and XMP2
+PMOS output mirrors       a multiple of 8 for XMPO1 and XMPO2
+first-stage loads         two or more units a side
+XMPI                      an even number
+========================  ======================================
+
+Routing
+-------
+
+Pins reach met2 tracks by met1 stubs, and met3 spines join a net's tracks
+across the rows. A P net and its twin share a track slot at mirrored places,
+and a net with pins in both halves (a quad) gets a spine in each half. Its two
+spines are joined by crossover tracks in two channels, with the P net above
+the N net in one and below it in the other. Spines of the held gates (gap,
+gbp, gcp and their twins) keep two spine pitches (2.4 um) from spines of csp,
+csq, csr, csn and vctl wherever both run at the same height.
+
+Every net that a testbench touches is labelled on its spine or track in the top
+cell, the ports and vctl, gap, gan, gbp, gbn, gcp, gcn, xp, xn, vb3 and tail
+among them.
+
+Nulling resistor
+----------------
+
+XRZP and XRZN are res_high_po at the kit's 1.41 um width, drawn as the kit's
+PCell draws it without a guard ring: poly with the poly-resistor marker (66/13)
+over the body, 2.1 um of poly head at each end with two 0.19 x 2.0 um contact
+slots, psdm, npc and rpm around it, and met1 over each head. Magic takes the
+body under the marker less 0.08 um at each end and reports l as that length
+plus 0.16 um, so the marker is drawn exactly L long and the extraction gives
+sky130_fd_pr__res_high_po_1p41 with l = 20, as in the schematic.
+
+Drawn dummies in the schematic
+------------------------------
+
+A dummy whose terminals are not all on one net is extracted as a device, so the
+schematic lists it. LVS drops the others.
+
+===============  =========  =============================================
+Instances        Net        Place
+===============  =========  =============================================
+XDSP1 to XDSP3   OUTP       MA, MB and MC row, P side
+XDSN1 to XDSN3   OUTN       MA, MB and MC row, N side
+XDLP1, XDLP2     xp         outer ends of the load rows
+XDLN1, XDLN2     xn         outer ends of the load rows
+XDLC             ncm        beside XMNC on its drain
+===============  =========  =============================================
+
+Net pairs
+---------
+
+``make layout`` runs ``python3 -m whiga.pairs`` on Magic's netlist
+(build/extracted/whiga_opamp.spice, before the fingers are merged). A net's
+figure is the sum of every capacitor with a terminal on it, to VSSA and to other
+nets, and a pair fails when the larger value exceeds the smaller by more than
+5%. The MIM and resistor devices are not counted. At commit a6fccf3 it printed:
+
+============  ========  ========  ==========
+Pair          P (fF)    N (fF)    difference
+============  ========  ========  ==========
+gap/gan       15.461    15.461    0.00%
+gbp/gbn       17.514    17.514    0.00%
+gcp/gcn       7.508     7.503     0.07%
+xp/xn         21.263    20.909    1.69%
+OUTP/OUTN     93.729    92.801    1.00%
+zp/zn         28.817    28.811    0.02%
+============  ========  ========  ==========
+
+The couplings that the design review compared are printed for information.
+
+=========================  ===========  ===========  =====================
+Coupling                   P (fF)       N (fF)       first drawing (fF)
+=========================  ===========  ===========  =====================
+gap-csp, gan-csn           0.000        0.000        2.70, 0.12
+gbp-vctl, gbn-vctl         0.000        0.000        2.33, 0.11
+OUTP-IBIAS, OUTN-IBIAS     8.697        8.903        6.8, 13.0
+OUTP-VCM, OUTN-VCM         0.892        0.891        0.08, 3.59
+=========================  ===========  ===========  =====================
+
+What is left of xp/xn and OUTP/OUTN comes from the nets without a twin (tail,
+ncm, VDDA, vctl, rs), whose devices and tracks are not all mirrored.
+
+Results
+-------
+
+At commit a6fccf3 ``make layout`` gave zero DRC errors in Magic's full rules and
+in the kit's KLayout deck, and netgen reported that the circuits match uniquely
+(160 MOS fingers, 10 MIM capacitors and 2 resistors). Magic's netlist holds 324
+wiring capacitors, 596.4 fF in all.
+
+=========================================================  ==========
+Figure                                                      Value
+=========================================================  ==========
+area (42.34 x 148.27 um)                                    6278 um^2
+area of the first drawing                                   13028 um^2
+residue testbench at tt on the extracted core, teff_db      120.2 dB
+=========================================================  ==========
+
+The residue run is ``signoff sim signoff/core.toml residue --corner tt
+--samples 0`` (84 CPU-seconds). Its other figures were t1_db 94.71, ta_db
+56.47, teff_spread_db 1.872 and teff_drift_db 0.5497.
+
+A resize was drawn on a scratch copy with the table and the schematic changed
+together: Cc 21 x 21 um, resistor L 24 um, twice the input pair's width (8
+fingers) and the loads at L = 2 um. It passed DRC and LVS, covered 6836 um^2,
+and its pairs were within 0.6%. The far end of the expected range (Cc 22 x 22
+um, L 30 um, loads at L = 4 um, XMPT of six fingers and XMPC of two, the input
+pair doubled) passed as well, at 7662 um^2. Three, four and five load units a
+side were drawn and passed DRC. Their LVS was not run, since the schematic
+then needs other dummy lines.
+
+Faults
+------
+
+A slip copied into both halves of the mirror has a twin, and netgen, which adds
+the widths of parallel devices, can match the totals. The planted layout fault
+layout_load_gate_vb3 therefore puts a slip on vb3, which has no twin: the load
+unit next to the axis in the upper load row (and its mirror image) takes its
+gate from vb3 instead of ncm. Applied to a scratch copy, LVS fails with 14
+nfet_01v8 in the layout against 12 in the schematic and vb3 unmatched.
+
+opamp_cmfb_sign patches the schematic and the layout script together and puts
+the first-stage load gates on vctl. It applies to a clean copy, and ``make
+extracted`` succeeds under it, with the merged load groups gated by vctl.
