@@ -725,7 +725,7 @@ CHANGES = [
      "replica of the first stage, triode MR with CM for compensation (section II-C)",
      "PMOS input pair with NMOS loads, LVT NMOS MA, MB, MC of 7.4/0.5 um at 25 uA each, VB3 from "
      "a replica branch into one unit of MA, 58 fF MIM hold capacitors on the gates of MA and MB, "
-     "0.5 pF Miller capacitors with an LVT triode nulling device, outputs shorted in phi1",
+     "0.5 pF Miller capacitors with a res_high_po nulling resistor, outputs shorted in phi1",
      "With the summing nodes at VCMI = 0.2 V the PMOS pair keeps its tail in saturation at "
      "1.62 V and -40 C (Design review, case R3). LVT devices keep vX low enough for NMOS "
      "interstage switches there. VB3 and the first-stage common mode follow MA's current "
