@@ -336,7 +336,8 @@ def slots(upper, lower, crossings=()):
         group = {key, mirror} if mirror in candidates else {key}
         if key in shared or any(crossing(k, k) for k in group):
             continue
-        if not any(crossing(k, other) or crossing(other, k) for k in group for other in shared + list(group) if other != k):
+        others = shared + sorted(group)
+        if not any(crossing(k, other) or crossing(other, k) for k in group for other in others if other != k):
             shared += sorted(group)
     for net, side in shared:
         xs[(net, side, "both")] = xs.pop((net, side, "upper")) | xs.pop((net, side, "lower"))
@@ -387,14 +388,14 @@ class Router:
         self.channels = 0
 
     def channel(self, upper, lower, first, pitch=TRACK_PITCH, crossings=()):
-        """met2 tracks from y = first downwards between two rows; returns the lowest track's y"""
+        """met2 tracks from y = first downwards between two rows"""
         xs, slot = slots(upper, lower, crossings)
         track_y = {key: first - slot[key] * pitch for key in slot}
         group = {(net, side): g for net, side, g in slot}
         for direction, pins, own in ((-1, upper, "upper"), (1, lower, "lower")):
             for x, net, layer, y_end in pins:
                 side = side_of(net, x)
-                ty = track_y[(net, side, group.get((net, side)) if group.get((net, side)) == "both" else own)]
+                ty = track_y[(net, side, "both" if group.get((net, side)) == "both" else own)]
                 if layer == "met1":
                     reach = ty + direction * 0.16
                     rect("met1", x - STUB / 2, min(y_end, reach), x + STUB / 2, max(y_end, reach))
@@ -411,7 +412,6 @@ class Router:
             self.tracks.append({"net": key[0], "side": key[1], "y": ty, "x0": x0, "x1": x1,
                                 "channel": self.channels, "slot": slot[key]})
         self.channels += 1
-        return first - (max(slot.values(), default=0)) * pitch
 
     def served(self, net, side):
         """the tracks that a spine of the net in this half (L, R, or B for the axis and mirrored pairs) joins"""
