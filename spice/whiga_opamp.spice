@@ -176,7 +176,7 @@ XSR xp phir xn VSSA sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.
 
 * Miller compensation
 XCCP zp OUTP sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5 MF=1
-* 15.5 x 15.5: about 0.5 pF, GBW near 45 MHz, so phiB and phiC settle past the phiR kick; bottom plate on the output
+* 15.5 x 15.5: about 0.5 pF, GBW near 45 MHz, so phiB and phiC settle past the phiR kick. Bottom plate on the output
 XCCN zn OUTN sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5 MF=1
 * 15.5 x 15.5: as XCCP
 XRZP zp xp VSSA sky130_fd_pr__res_high_po_1p41 W=1.41 L=20
