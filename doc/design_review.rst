@@ -172,3 +172,103 @@ The landed converter was read at a design review (every leaf netlist, the conver
      - high
      - The connect gates take phi2, 12.5 ns clear of phi1, and the sampling capacitor equals the sense capacitor.
      - cmfb at ff_hot (row cmfb_recovery), on the drawn core; doc/notes/cmfb_recovery_ff_hot.rst
+
+Review of the drawn core and the model
+--------------------------------------
+
+The drawn core, the model and the plan of the next work were read at commit c9a1c40: the op-amp's netlist and layout script, the extracted core's net capacitances, the residue waveforms at every corner, the model and its parameter testbench, and a clean-clone CI run. The settling tail was diagnosed with ac loop-gain dumps and residue runs on a copy of the schematic at all five corners. The cases below changed the circuit, the testbenches or the layout. F5 to F8 concern the real-number model and are entered with it. Cases E3 to E5 were found while this work was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 34 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Teff at the slow corners was read where a settling tail crossed zero. On the extracted core at ss_cold it fell from 154.2 dB at the sample to 133.6 dB 2 ns earlier, and residues of 0.3, 0.4 and 0.5 V gave 127.4, 154.2 and 130.8 dB.
+     - high
+     - The residue testbench runs three steps, each as +v, -v, +v, in one transient. Teff is the least of the six cases, and the spread and the drift of Teff 5 ns before the sample are printed. The re-spun op-amp settles, and the project row teff_drift holds the drift to 1 dB at every corner.
+     - residue at every corner (rows loop_gain, loop_gain_mismatch, loop_gain_extracted, teff_drift); tests/test_residue.py (six cases with the least in every position, a tail crossing zero at the sample)
+   * - F2
+     - The triode nulling device spread 4.3 to 1 over the corners, and at ss_hot its zero trapped a closed-loop pole below the unity-gain frequency.
+     - high
+     - A res_high_po nulling resistor of 1.41 x 24 um (6.0 kOhm at tt) with no switch in series. Power-down leaves the Miller path closed, because no current flows through it with the op-amp off.
+     - loop margins, residue drift, pd and startup at every corner; doc/notes/opamp_respin.rst
+   * - F3
+     - At ss_cold the phiR step was not settled at the phiC sample.
+     - high
+     - The step is made smaller (case E3), and a first stage of twice the current raises the loop unity-gain frequency in phiA at ss_cold from 14.2 to 16.6 MHz (schematic).
+     - teff_drift at ss_cold and ss_hot
+   * - F4
+     - A mismatch sample at ss_cold failed the residue measurement's own 15 dB fall (14.7 dB), and CI runs mismatch at tt only.
+     - medium
+     - After the re-spin the residue mismatch samples run at ss_cold and ss_hot outside CI and are recorded, failures too.
+     - doc/crossings.rst
+   * - F9
+     - MA, MB and MC matched in centroid only, with different ends, orientation counts and neighbours.
+     - medium
+     - Two mirrored rows with dummies at both ends, three source-left fingers for each device on the P side, output-end dummies in the schematic, and a dummy in XMRB's place on the N side.
+     - LVS of the core; loop_gain_mismatch
+   * - F10
+     - The first-stage NMOS loads were not common-centroid.
+     - medium
+     - The loads of both sides and their reference XMNC share one centroid with end dummies.
+     - LVS of the core; convert_mismatch
+   * - F11
+     - The halves were routed differently, with held-gate pairs 12% to 35% apart in wiring capacitance.
+     - high
+     - The P half is drawn and mirrored, with held-gate spines two pitches from the CMFB nodes. make layout prints the extracted capacitance of each net pair and fails beyond 5%.
+     - make layout (pair table); doc/layout.rst
+   * - F12
+     - The sense and Miller capacitors had their bottom plates on the high-impedance nodes vctl and zp/zn.
+     - medium
+     - Their bottom plates face OUTP and OUTN, with the terminal order flipped in the schematic in the same commit.
+     - LVS of the core; cmfb_recovery; phase margins
+   * - F13
+     - SNDR had 0.76 dB of margin and was set by noise.
+     - medium
+     - A first stage of twice gm1 with quieter loads and a larger Miller capacitor. The .noise contributions show that the next stage's own sampling switches and the second stage set most of the noise, so the stretch row stays missed with its best figure.
+     - noise at every corner (stretch row); doc/notes/opamp_respin.rst
+   * - G1
+     - A larger Miller capacitor for noise undoes the nulling-resistor fix unless the resistor follows.
+     - high
+     - Cc, gm1, the loads and Rz were sized in one step, with Cc (Rz - 1/gm2) at 2.3 ns at tt, and every margin and tail was run on the final sizing.
+     - loop and residue at every corner; doc/notes/opamp_respin.rst
+   * - G2
+     - A least-of-six Teff cannot be compared with a model built on the 0.4 V pair.
+     - medium
+     - The loop-gain rows take the least of six, and the model testbench compares the model with the 0.4 V pair (bench/residue_pair.sp).
+     - model_agreement; loop_gain
+   * - G3
+     - Six cases as six transients would break the CPU budget.
+     - high
+     - One transient with one wake carries the nine amplifications. At tt on one machine, back to back, it took 73 CPU-seconds against 21 for the landed pair, 3.5 times. residue_check and the model's comparison keep the pair.
+     - CPU table of .ci/run
+   * - G4
+     - A mirrored drawing hides a planted slip in one half, because its twin restores netgen's sum of parallel widths.
+     - medium
+     - The layout fault layout_load_gate_vb3 puts a load unit's gate on vb3, a net without a twin. The four MIM lines flipped in the schematic with the drawing.
+     - layout_load_gate_vb3 (lvs); LVS of the core
+   * - G5
+     - The planned nulling resistor was not a kit width.
+     - low
+     - res_high_po at 1.41 um.
+     - LVS and DRC of the core; the schematic's comment
+   * - E3
+     - In the 12.5 ns between the fall of phiA or phiB and the next sub-phase no second-stage device is on vX, and the Miller capacitors close a positive loop through the feedback network. At tt vX ran from -15.6 to -3.7 mV and vE reached 2.1 mV before phiR.
+     - high
+     - whiga_opdrv also resets vX in those gaps, from the delayed complements, so the reset starts only after the interstage switch has opened. The summing-node step 10 ns into phiC fell from 5.9% to 0.78% of the end-of-phiA error at tt.
+     - loop (start_c_ratio) and residue at every corner
+   * - E4
+     - When XSBP opens at the end of phiB, MB's held drive moved by 13%, which phiC corrects only by its own loop gain. |dvE| then fell less than the required 15 dB from phiB to phiC at tt and at the fast corners.
+     - high
+     - MB holds on a 10 x 10 um capacitor, four times MA's. Wider switches to keep the pole lowered Teff by 5 to 9 dB.
+     - residue at every corner (the 15 dB fall is checked in every case)
+   * - E5
+     - With MB's larger hold capacitor the common-mode margin in phiB fell to 40.5 deg at the crossing ss_lowrc_cold.
+     - medium
+     - 200 fF on vctl lowers the common-mode loop gain: 53.3 deg at that crossing on the schematic.
+     - loop at every corner; make crossings (doc/crossings.rst)

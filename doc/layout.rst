@@ -8,9 +8,10 @@ taken through the P-to-N map (OUTP and OUTN, INP and INN, xp and xn, gap and
 gan, gbp and gbn, gcp and gcn, zp and zn, csp and csn, csq and csr). A track or
 spine of a P net therefore has its N twin at the mirror position. Nets without
 a twin take the axis or a pair of spines at mirrored places. A device with an
-odd number of fingers and no twin (XMNC, XMPR, XMPC) either straddles the axis
-or is paired across it with another such device, which leaves a few tracks of
-ncm, vctl, rs, vb3 and IBIAS off the mirror.
+odd number of fingers and no twin (XMNC and XMPR at the present sizes) either
+straddles the axis or is paired across it with another such device, which
+leaves a few tracks of ncm, vctl, rs, vb3 and IBIAS off the mirror. XCVC, the
+only capacitor without a twin, is centred on the axis.
 
 Every device size comes from the table SIZES at the top of the script, keyed by
 the schematic's instance names. The N-side instances mirror their P twins and
@@ -28,24 +29,32 @@ them.
 ==========================  ==================================================  ================================
 Row                         Devices                                             Beside it
 ==========================  ==================================================  ================================
-Miller capacitors           XCCP, XCCN, bottom plates on OUTP and OUTN
-Second stage                MA, MB, MC of each side in one row, XMRB
-Interstage switches         XSAP to XSR and their N twins on one diffusion,     nulling resistors (upright)
+Miller capacitors           XCCP, XCCN, bottom plates on OUTP and OUTN          nulling resistors (upright)
+Second stage                MA, MB, MC of each side in one row, XMRB            nulling resistors
+Interstage switches         XSAP to XSR and their N twins on one diffusion,     XCHBP, XCHBN
                             XDAP, XDBP, XPDAP, XPDBP
-First-stage loads (3 rows)  XMN1A, XMN1B, XMN2A, XMN2B, XMNC, XPDM, XPDV        hold capacitors, resistors
+First-stage loads (3 rows)  XMN1A, XMN1B, XMN2A, XMN2B, XMNC, XPDM, XPDV        XCHBP, XCHBN (upper row),
+                                                                                XCHAP, XCHAN (lower row)
 Input pair (2 rows)         XMP1, XMP2, XMPI
 PMOS mirrors (2 rows)       XMPO1, XMPO2, XMPT, XMPB, XMPR, XMPC
 CMFB switches, PMOS         XTRP2, XTCP2, XTRP4, XTCP4, XSOP, XPDB, XPDC
 CMFB switches, NMOS         XTRP1, XTCP1, XTRP3, XTCP3, XSON
-Sense capacitors            XCSP, XCMP and their N twins
+Sense capacitors            XCSP, XCMP and their N twins, XCVC on the axis
 ==========================  ==================================================  ================================
 
-The width is set by the PMOS mirror rows (42.3 um with their well), and the
-nulling resistors stand at that edge. The hold capacitors stand in the wings beside the load
-rows, 10 um or more from the axis, because every spine that joins the rows
-above and below them must pass between them. Beside the input pair and the
-CMFB switches the wings stay empty for the same reason
-(doc/notes/layout_wing_capacitors.rst).
+The core is 46.0 um wide. That width is set by the sense capacitor row with
+XCVC on the axis, and the hold capacitors end flush with it. The hold
+capacitors stand in the wings, outside a corridor of 11 um each side of the
+axis, because every spine that joins the rows above and below them must pass
+between them. XCHBP (10 x 10 um) stands on the channel below the upper load
+row and reaches up beside the interstage row. XCHAP (5 x 5 um) stands beside
+the lower load row. Beside the input pair and the CMFB switches the wings stay
+empty for the same reason (Capacitors in the wings). The nulling resistors
+stand outside the Miller capacitors, level with their top, and reach down
+beside the second stage (Larger hold capacitor in the wing).
+
+Capacitors facing up keep their faces level in their row, so that the short
+sense capacitors take short terminals beside the taller XCVC.
 
 Matching
 --------
@@ -69,8 +78,10 @@ The input pair is a cross-coupled quad of drain-sharing pairs in the tail well
 (XMP1 above XMP2 on the left, the other way round on the right), with the VB3
 replica input XMPI on the axis in its own well. The PMOS mirrors on IBIAS sit
 in two rows of drain-sharing pairs of XMPO1 and XMPO2 (ABBA in each half, one
-centroid). The tail pairs share that diffusion, and XMPB, XMPR and XMPC sit
-beside it.
+centroid). XMPT's pairs share that diffusion, split between the two rows so
+that neither is wider than the sense capacitor row (41.9 and 44.2 um). XMPB
+and XMPC sit beside the upper and lower row, and XMPR on the axis of the lower
+row.
 
 ========================  ======================================
 Arrangement               Finger counts it takes
@@ -93,6 +104,14 @@ the N net in one and below it in the other. Spines of the held gates (gap,
 gbp, gcp and their twins) keep two spine pitches (2.4 um) from spines of csp,
 csq, csr, csn and vctl wherever both run at the same height.
 
+When a spine finds no room, the script widens the wing corridor by a spine
+pitch, draws the core again and prints the net and the corridor on the error
+output. The present sizes route in the first corridor (11 um).
+
+XCVC has a top-plate tongue at each end and its two bottom-plate pins 2.5 um
+either side of the axis, so the vctl and VSSA tracks below the CMFB rows are
+mirror images. A pin on the axis would keep the VSSA spine off it.
+
 Every net that a testbench touches is labelled on its spine or track in the top
 cell, the ports and vctl, gap, gan, gbp, gbn, gcp, gcn, xp, xn, vb3 and tail
 among them.
@@ -106,7 +125,13 @@ over the body, 2.1 um of poly head at each end with two 0.19 x 2.0 um contact
 slots, psdm, npc and rpm around it, and met1 over each head. Magic takes the
 body under the marker less 0.08 um at each end and reports l as that length
 plus 0.16 um, so the marker is drawn exactly L long and the extraction gives
-sky130_fd_pr__res_high_po_1p41 with l = 20, as in the schematic.
+sky130_fd_pr__res_high_po_1p41 with l = 24, as in the schematic.
+
+Each resistor's centre line is 1.6 um outside its Miller capacitor's plate.
+The upper head (zp) is joined to the Miller capacitor's top plate by a stack of
+via1, via2 and via3 and a met4 strap, so zp has no track or spine. The met3
+under the via3 keeps 1.55 um from the capm (capm.11 asks 1.34 um). The lower
+head (xp) joins the channel below the second stage.
 
 Drawn dummies in the schematic
 ------------------------------
@@ -131,28 +156,31 @@ Net pairs
 (build/extracted/whiga_opamp.spice, before the fingers are merged). A net's
 figure is the sum of every capacitor with a terminal on it, to VSSA and to other
 nets, and a pair fails when the larger value exceeds the smaller by more than
-5%. The MIM and resistor devices are not counted. At commit a6fccf3 it printed:
+5%. The MIM and resistor devices are not counted. For the present drawing
+``make layout`` printed:
 
 ============  ========  ========  ==========
 Pair          P (fF)    N (fF)    difference
 ============  ========  ========  ==========
-gap/gan       15.461    15.461    0.00%
-gbp/gbn       17.514    17.514    0.00%
-gcp/gcn       7.508     7.503     0.07%
-xp/xn         21.263    20.909    1.69%
-OUTP/OUTN     93.729    92.801    1.00%
-zp/zn         28.817    28.811    0.02%
+gap/gan       16.760    16.761    0.00%
+gbp/gbn       22.405    22.404    0.00%
+gcp/gcn       8.084     8.080     0.05%
+xp/xn         28.169    27.909    0.93%
+OUTP/OUTN     103.917   103.968   0.05%
+zp/zn         33.305    33.305    0.00%
 ============  ========  ========  ==========
 
-The couplings that the design review compared are printed for information.
+Most of zp's figure is the fringe of the Miller capacitor's top plate to its
+bottom plate (29.7 fF), which Magic reports as wiring. The couplings that the
+design review compared are printed for information.
 
 =========================  ===========  ===========  =====================
 Coupling                   P (fF)       N (fF)       first drawing (fF)
 =========================  ===========  ===========  =====================
 gap-csp, gan-csn           0.000        0.000        2.70, 0.12
 gbp-vctl, gbn-vctl         0.000        0.000        2.33, 0.11
-OUTP-IBIAS, OUTN-IBIAS     8.697        8.903        6.8, 13.0
-OUTP-VCM, OUTN-VCM         0.892        0.891        0.08, 3.59
+OUTP-IBIAS, OUTN-IBIAS     10.739       9.366        6.8, 13.0
+OUTP-VCM, OUTN-VCM         0.799        0.798        0.08, 3.59
 =========================  ===========  ===========  =====================
 
 What is left of xp/xn and OUTP/OUTN comes from the nets without a twin (tail,
@@ -161,31 +189,28 @@ ncm, VDDA, vctl, rs), whose devices and tracks are not all mirrored.
 Results
 -------
 
-At commit a6fccf3 ``make layout`` gave zero DRC errors in Magic's full rules and
-in the kit's KLayout deck, and netgen reported that the circuits match uniquely
-(160 MOS fingers, 10 MIM capacitors and 2 resistors). Magic's netlist holds 324
-wiring capacitors, 596.4 fF in all.
+``make layout`` gave zero DRC errors in Magic's full rules and in the kit's
+KLayout deck for the present drawing, and netgen reported that the circuits
+match uniquely (173 MOS fingers, 11 MIM capacitors and 2 resistors). Magic's
+netlist holds 320 wiring capacitors, 685.6 fF in all.
 
 =========================================================  ==========
 Figure                                                      Value
 =========================================================  ==========
-area (42.34 x 148.27 um)                                    6278 um^2
+area (46.00 x 155.27 um)                                    7142 um^2
+area of the first mirrored drawing (commit a6fccf3)         6278 um^2
 area of the first drawing                                   13028 um^2
-residue testbench at tt on the extracted core, teff_db      120.2 dB
+residue testbench at tt on the extracted core, teff_db      114.7 dB
 =========================================================  ==========
 
 The residue run is ``signoff sim signoff/core.toml residue --corner tt
---samples 0`` (84 CPU-seconds). Its other figures were t1_db 94.71, ta_db
-56.47, teff_spread_db 1.872 and teff_drift_db 0.5497.
+--samples 0`` (100 CPU-seconds). Its other figures were t1_db 86.15, ta_db
+54.85, teff_spread_db 0.5786 and teff_drift_db 0.09033. The first mirrored
+drawing gave 120.2 dB with the schematic of that time.
 
-A resize was drawn on a scratch copy with the table and the schematic changed
-together: Cc 21 x 21 um, resistor L 24 um, twice the input pair's width (8
-fingers) and the loads at L = 2 um. It passed DRC and LVS, covered 6836 um^2,
-and its pairs were within 0.6%. The far end of the expected range (Cc 22 x 22
-um, L 30 um, loads at L = 4 um, XMPT of six fingers and XMPC of two, the input
-pair doubled) passed as well, at 7662 um^2. Three, four and five load units a
-side were drawn and passed DRC. Their LVS was not run, since the schematic
-then needs other dummy lines.
+Against that drawing the resize adds 7.0 um of height, 6.1 um of it for the
+Miller capacitors and XCVC, and 3.7 um of width for XCVC in the sense capacitor
+row and XCHBP in the wing, 14% of area in all.
 
 Faults
 ------
@@ -199,4 +224,6 @@ nfet_01v8 in the layout against 12 in the schematic and vb3 unmatched.
 
 opamp_cmfb_sign patches the schematic and the layout script together and puts
 the first-stage load gates on vctl. It applies to a clean copy, and ``make
-extracted`` succeeds under it, with the merged load groups gated by vctl.
+extracted`` succeeds under it, with the merged load groups gated by vctl. Its
+vctl spines then run through the load rows, and the script draws that core
+with a corridor of 13.4 um (50.8 um wide).

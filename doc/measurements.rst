@@ -32,17 +32,33 @@ The bench integrates each source's power into its energy column before it resamp
 Effective loop gain
 -------------------
 
-python3 -m whiga.residue reads residue.txt (columns time, phia, phib, phic, phir, phi1e_next, vo, ve). Each file holds exactly two amplifications, +0.4 V and -0.4 V of residue. The phase edges are read at the middle of each phase's swing and must come in the order phiA, phiB, phiC, with phiA 187.5 ns, phiB and phiC 87.5 ns, and a phiR pulse of 12.5 ns at the start of phiB and of phiC, all within 3 ns. phiC must contain a falling edge of phi1e_next.
+python3 -m whiga.residue, the post script of the residue bench, reads residue.txt (columns time, phia, phib, phic, phir, phi1e_next, vo, ve). The file holds nine amplifications: residue steps of 0.3, 0.4 and 0.5 V, each amplified as +v, -v, +v in one transient after one wake. The phase edges are read at the middle of each phase's swing and must come in the order phiA, phiB, phiC, with phiA 187.5 ns, phiB and phiC 87.5 ns, and a phiR pulse of 12.5 ns at the start of phiB and of phiC, all within 3 ns. phiC must contain a falling edge of phi1e_next. The three amplifications of a step must reach +v, -v and +v within 10% at their phiC samples.
 
-vO and vE are taken 0.3 ns before the end of phiA, the end of phiB and the falling edge of phi1e_next, ahead of the 200 ps control edges. With dvX the first amplification's value less the second's:
+vO and vE are taken 0.3 ns before the end of phiA, the end of phiB and the falling edge of phi1e_next, ahead of the 200 ps control edges. Each pair of neighbouring amplifications of a step is a case, so each step gives one case in each order and the file six. With dvX the first amplification's value less the second's:
 
 * beta = (dvE_A - dvE_C) / (dvO_A - dvO_C), which must lie between 0 and 1 (otherwise the polarity of vO or vE is wrong);
-* teff_db = 20 log10 |beta dvO_C / dvE_C|, t1_db = 20 log10 |beta dvO_B / dvE_B| (loop gain after one iteration) and ta_db = 20 log10 |beta dvO_A / dvE_A|;
-* |dvE| must fall at least 15 dB from the end of phiA to the end of phiB and again to the phiC sample, so a lost or swapped iteration fails;
+* Teff = 20 log10 |beta dvO_C / dvE_C|, T1 = 20 log10 |beta dvO_B / dvE_B| (loop gain after one iteration) and TA = 20 log10 |beta dvO_A / dvE_A|;
+* |dvE| must fall at least 15 dB from the end of phiA to the end of phiB and again to the phiC sample, in every case, so a lost or swapped iteration fails.
 
-The same script prints the settling of vO in phiA. phia_settle_ns is the time from the start of phiA after which vO stays within 1 mV of its value at the end of phiA, and phia_overshoot_mv the largest excursion of vO past that value in the direction of the step. Both are the worse of the two amplifications, and 187.5 ns less phia_settle_ns is the time left in phiA.
+.. list-table::
+   :header-rows: 1
 
-python3 -m whiga.residue --tight, the post script of the residue_check bench, also reads residue_tight.txt, the same amplifications with every tolerance and the step cap at a tenth, and prints teff_db, teff_tight_db and their difference agreement_db, which the row residue_resolution holds to 0.5 dB.
+   * - Figure
+     - Definition
+   * - teff_db
+     - the least Teff of the six cases
+   * - t1_db, ta_db
+     - T1 and TA of the case that gives teff_db
+   * - teff_spread_db
+     - the largest Teff of the six less the least. It holds the op-amp's nonlinearity between 0.3 and 0.5 V as well as any cancellation at the sample.
+   * - teff_drift_db
+     - the largest difference, over the six cases, between Teff at the phiC sample and Teff with the phiC sample taken 5 ns earlier. A settling tail that is still moving at the sample shows here.
+   * - teff_step_v
+     - the residue step of the case that gives teff_db
+
+Each case is also printed on a line of its own. The same script prints the settling of vO in phiA. phia_settle_ns is the time from the start of phiA after which vO stays within 1 mV of its value at the end of phiA, and phia_overshoot_mv the largest excursion of vO past that value in the direction of the step. Both are the worst of the nine amplifications, and 187.5 ns less phia_settle_ns is the time left in phiA.
+
+The residue_check bench and the model testbench's comparison run the 0.4 V pair (bench/residue_pair.sp), two amplifications of +0.4 V and -0.4 V, because the model's parameters come from the loop testbench at that amplitude. whiga.residue.analyse_pair reads it with the same rules as one case. python3 -m whiga.residue --tight, the post script of residue_check, also reads residue_tight.txt, the same pair with every tolerance and the step cap at a tenth, and prints teff_db, teff_tight_db and their difference agreement_db, which the row residue_resolution holds to 0.5 dB.
 
 A summing-node difference of exactly zero, as from an ideal 2x residue, means infinite loop gain: the figure is inf and the fall test passes for that step. Because beta, dvO and dvE enter as ratios, Teff does not depend on the scale of the vO and vE probes.
 

@@ -6,10 +6,10 @@ import gdstk
 # device sizes as in spice/whiga_opamp.spice: MOS W, L (um) and fingers; MIM W, L; resistor W, L.
 # The N half mirrors the P half, so the N-side instances are not listed.
 SIZES = {
-    "XMPB": (14.5, 1, 2), "XMPT": (29, 1, 4), "XMPO1": (116, 1, 16), "XMPO2": (116, 1, 16),
-    "XMP1": (18.6, 0.5, 4), "XMP2": (18.6, 0.5, 4),
+    "XMPB": (14.5, 1, 2), "XMPT": (58, 1, 8), "XMPO1": (116, 1, 16), "XMPO2": (116, 1, 16),
+    "XMP1": (37.2, 0.5, 8), "XMP2": (37.2, 0.5, 8),
     "XMN1A": (1.12, 1, 1), "XMN1B": (1.12, 1, 1), "XMN2A": (1.12, 1, 1), "XMN2B": (1.12, 1, 1),
-    "XMPC": (7.25, 1, 1), "XMNC": (1.12, 1, 1),
+    "XMPC": (14.5, 1, 2), "XMNC": (1.12, 1, 1),
     "XTRP1": (0.5, 0.15, 1), "XTRP2": (1, 0.35, 1), "XTRP3": (0.5, 0.15, 1), "XTRP4": (1, 0.35, 1),
     "XTCP1": (0.5, 0.15, 1), "XTCP2": (1, 0.35, 1), "XTCP3": (0.5, 0.15, 1), "XTCP4": (1, 0.35, 1),
     "XMPR": (7.25, 1, 1), "XMPI": (9.3, 0.5, 2), "XMRB": (1.48, 0.5, 1),
@@ -19,8 +19,8 @@ SIZES = {
     "XSON": (1, 0.15, 1), "XSOP": (1, 0.35, 1),
     "XPDB": (0.42, 0.15, 1), "XPDC": (0.42, 0.15, 1), "XPDM": (0.42, 0.15, 1), "XPDV": (0.42, 0.15, 1),
     "XPDAP": (0.42, 0.5, 1), "XPDBP": (0.42, 0.5, 1),
-    "XCMP": (6.9, 6.9), "XCSP": (6.9, 6.9), "XCHAP": (5, 5), "XCHBP": (5, 5), "XCCP": (15.5, 15.5),
-    "XRZP": (1.41, 20),
+    "XCMP": (6.9, 6.9), "XCSP": (6.9, 6.9), "XCHAP": (5, 5), "XCHBP": (10, 10), "XCCP": (18.5, 18.5),
+    "XCVC": (10, 10), "XRZP": (1.41, 24),
 }
 
 # second-stage order of each side: MA, MB, MC and the dummies that restore the strip parity.
@@ -49,8 +49,9 @@ CAP_TRACK_PITCH = 1.2
 TRACK_END = {"met1": 0.17, "met3": 0.3}   # met2 beyond the outer via1 or via2
 SPINE = 0.4        # met3 spine width
 SPINE_PITCH = 1.2
-WING_CORRIDOR = 10.0   # half width kept for spines beside a narrow row
+WING_CORRIDOR = 11.0   # half width kept for spines beside a narrow row, to start with
 CAP_CLEAR = 1.6    # spine centre to a capacitor's met3 plate (capm.11 asks 1.34 um to the capm)
+RESISTOR_CLEAR = 1.6   # nulling resistor's centre beyond the Miller plate (capm.11 for the met3 of its strap)
 AXIS_CLEAR = SPINE_PITCH / 2   # a P net's spine keeps this far left of the axis
 MET2_SPACE = 0.15
 
@@ -114,10 +115,13 @@ def tap(net, w, well=""):
     return {"kind": "tap", "net": net, "w": w, "well": well, "right": {}}
 
 
-def capacitor(device, top, bottom, face=-1):
+def capacitor(device, top, bottom, face=-1, style="corner"):
+    """terminals leave on the face, the top plate's at one corner and the bottom plate's at the other.
+    A centred capacitor has a top-plate tongue at each end and two bottom-plate pins between them, and
+    a strapped one leaves its top plate to a met4 strap."""
     w, l = SIZES[device]
     return {"kind": "mim", "w": w, "l": l, "top": top, "bottom": bottom, "face": face,
-            "flip": False, "right": {}}
+            "flip": False, "style": style, "right": {}}
 
 
 def twin(net, island):
@@ -225,10 +229,18 @@ def draw_mim(x, y, island):
 
     # top plate: met4 out past the plate, via3 onto its own met3; bottom plate: a met3 tongue
     edge = y if face < 0 else y + l
-    tx, bx = (x + 0.5, x + w - 0.2) if island["flip"] else (x + w - 0.5, x + 0.2)
-    rect("met4", tx - 0.3, edge + face * 1.9, tx + 0.3, edge - face * 0.5)
-    square("via3", tx, edge + face * 1.65, 0.2)
-    pins = [(tx, island["top"], "met3", edge + face * 1.45), (bx, island["bottom"], "met3", edge + face * 0.2)]
+    if island["style"] == "centred":
+        # the bottom plate leaves off the axis: a stub on it would keep the VSSA spine away
+        tops, bottoms = (x + 0.5, x + w - 0.5), (x + w / 2 - 2.5, x + w / 2 + 2.5)
+    else:
+        tx, bx = (x + 0.5, x + w - 0.2) if island["flip"] else (x + w - 0.5, x + 0.2)
+        tops, bottoms = ((), (bx,)) if island["style"] == "strapped" else ((tx,), (bx,))
+    pins = []
+    for tx in tops:
+        rect("met4", tx - 0.3, edge + face * 1.9, tx + 0.3, edge - face * 0.5)
+        square("via3", tx, edge + face * 1.65, 0.2)
+        pins.append((tx, island["top"], "met3", edge + face * 1.45))
+    pins += [(bx, island["bottom"], "met3", edge + face * 0.2) for bx in bottoms]
     return (pins, []) if face > 0 else ([], pins)
 
 
@@ -262,6 +274,17 @@ def draw_resistor(x, top, device, nets):
     return pins
 
 
+def strap(pin, plate):
+    """a resistor head up to met4 and across onto the top plate of the Miller capacitor whose met3
+    plate ends plate from the axis"""
+    x, net, _, y = pin
+    for layer, size in (("via1", 0.15), ("met2", 0.4), ("via2", 0.2), ("met3", 0.5), ("via3", 0.2)):
+        square(layer, x, y, size)
+    side = 1 if x > 0 else -1
+    rect("met4", x + side * 0.3, y - 0.3, side * (plate - 0.5), y + 0.3)
+    label("met4", net, x, y)
+
+
 DRAW = {"mos": draw_mos, "tap": draw_tap, "mim": draw_mim}
 
 
@@ -271,9 +294,12 @@ def row(y, left, centre, pmos):
     gaps = [gap(a, b, pmos) for a, b in zip(islands, islands[1:])]
     total = sum(width(island) for island in islands) + sum(gaps)
     x = -total / 2
+    top = y + max(height(island) for island in islands)
     above, below, placed = [], [], []
     for k, island in enumerate(islands):
-        up, down = DRAW[island["kind"]](x, y, island)
+        # capacitors facing up keep their faces level, so their terminals stay short
+        lift = top - height(island) if island["kind"] == "mim" and island["face"] > 0 else y
+        up, down = DRAW[island["kind"]](x, lift, island)
         above += up
         below += down
         placed.append((x, x + width(island), island))
@@ -379,6 +405,10 @@ def extended(track, x):
     return min(track["x0"], x - 0.3), max(track["x1"], x + 0.3)
 
 
+class NoRoom(Exception):
+    pass
+
+
 class Router:
     def __init__(self):
         self.tracks = []       # dicts: net, side, y, x0, x1, channel, slot
@@ -475,7 +505,7 @@ class Router:
                     place = next((x for x in self.walk(preferred, low, high)
                                   if self.fits(p_net, side, x) and self.fits(TWIN[p_net], mirror_side, -x)), None)
                     if place is None:
-                        raise SystemExit(f"no room for the spines of {p_net} and {TWIN[p_net]}")
+                        raise NoRoom(f"no room for the spines of {p_net} and {TWIN[p_net]}")
                     self.add_spine(p_net, side, place)
                     self.add_spine(TWIN[p_net], mirror_side, -place)
                 continue
@@ -492,7 +522,7 @@ class Router:
             # a net of a device pair across the axis (XPDM and XPDV, say) may take one spine off the axis
             place = next((x for x in self.walk(0.0, -half_width, half_width) if self.fits(net, "B", x)), None)
             if place is None:
-                raise SystemExit(f"no room for a spine of {net}")
+                raise NoRoom(f"no room for a spine of {net}")
             self.add_spine(net, "B", place)
 
     @staticmethod
@@ -523,12 +553,10 @@ class Router:
 
 # the P half of each row
 
-def band(left, centre, pmos=False, crossings=(), wing=(), resistor=False):
+def band(left, centre, pmos=False, crossings=(), wing=()):
     """a row of devices; crossings go in the channel below it, wing capacitors (from the row outwards)
-    sit beside it and the rows above, their terminals in that channel; the nulling resistors may hang
-    from the channel above it"""
-    return {"left": left, "centre": centre, "pmos": pmos, "crossings": crossings, "wing": wing,
-            "resistor": resistor}
+    sit beside it and the rows above, their terminals in that channel"""
+    return {"left": left, "centre": centre, "pmos": pmos, "crossings": crossings, "wing": wing}
 
 
 def load_mirror_rows():
@@ -540,10 +568,12 @@ def load_mirror_rows():
     patterns = [pattern, pattern if pairs % 2 == 0 else pattern.translate(str.maketrans("AB", "BA"))]
     drains = {"A": "OUTP", "B": "OUTN", "T": "tail"}
 
-    # twinless devices: half the fingers each side, odd leftovers paired across the axis
+    # twinless devices: half the fingers each side, the tail pairs shared by both rows, odd leftovers
+    # paired across the axis
     _, _, tail_count = finger("XMPT")
     tail_pairs, tail_single = divmod(tail_count // 2, 2)
-    patterns[0] += "T" * tail_pairs
+    patterns[0] += "T" * (tail_pairs - tail_pairs // 2)
+    patterns[1] += "T" * (tail_pairs // 2)
     extras = [[], []]
     if tail_single:
         extras[1].append(fet(["VDDA", "tail"], ["IBIAS"], "XMPT", well="VDDA"))
@@ -564,7 +594,7 @@ def load_mirror_rows():
                                   right={drain: other_drain, gate: other_gate}))
     if leftovers:
         drain, gate = nets[leftovers[0]]
-        centres[0] = fet(["VDDA", drain], [gate], leftovers[0], well="VDDA")
+        centres[1] = fet(["VDDA", drain], [gate], leftovers[0], well="VDDA")
 
     rows = []
     for pattern, extra, centre in zip(patterns, extras, centres):
@@ -631,9 +661,12 @@ def load_rows():
 
     unit = finger("XMNC")[0]
     power_down = fet(["ncm", "VSSA"], ["PD"], ("XPDM", "XPDV"), right={"ncm": "vb3"})
-    return [band([tap("VSSA", unit)], rows[0], crossings=("xp", "xn"), wing=[capacitor("XCHAP", "gap", "VSSA")]),
+
+    # XCHBP, the taller hold capacitor, goes by the upper row. By the lower row it would reach up
+    # across the terminals of XCHAP and be pushed out of the core.
+    return [band([tap("VSSA", unit)], rows[0], crossings=("xp", "xn"), wing=[capacitor("XCHBP", "gbp", "VSSA")]),
             band([tap("VSSA", unit), power_down], reference),
-            band([tap("VSSA", unit)], rows[1], crossings=("xn", "xp"), wing=[capacitor("XCHBP", "gbp", "VSSA")])]
+            band([tap("VSSA", unit)], rows[1], crossings=("xn", "xp"), wing=[capacitor("XCHAP", "gap", "VSSA")])]
 
 
 def unit_strips(slots, start, drains=None):
@@ -687,7 +720,7 @@ def interstage_row():
     return band([tap("VSSA", 1.0),
                  fet(["gap", "VSSA", "gbp"], ["PD", "PD"], ("XPDAP", "XPDBP")),
                  fet(["gap", "gap"], ["PHIA_DC"], "XDAP", lvt=True),
-                 fet(["gbp", "gbp"], ["PHIB_DC"], "XDBP", lvt=True)], switches, resistor=True)
+                 fet(["gbp", "gbp"], ["PHIB_DC"], "XDBP", lvt=True)], switches)
 
 
 def cmfb_rows():
@@ -703,38 +736,38 @@ def cmfb_rows():
     return [pmos, nmos]
 
 
-def draw():
+def draw(corridor):
     router = Router()
     rows = [second_stage_row(), interstage_row()] + load_rows() + input_rows() + load_mirror_rows() + cmfb_rows()
 
     # top: Miller capacitors, capm from y = 0 up
-    caps = [capacitor("XCCP", "zp", "OUTP")]
+    caps = [capacitor("XCCP", "zp", "OUTP", style="strapped")]
     _, upper, total = row(-0.2, caps, None, False)
     first, pitch = -2.8, CAP_TRACK_PITCH
     crossings = ()
+    plate_top = -0.2 + height(caps[0])
 
-    # the nulling resistors stand in the wings, at the core's edge, from the interstage row down
-    half = max([total / 2] + [measured(spec)[1] / 2 for spec in rows])
-    resistor_x = -(half - SIZES["XRZP"][0] / 2 - 0.2)
+    # the nulling resistors stand outside the Miller capacitors, level with their top
+    resistor_x = -(total / 2 + RESISTOR_CLEAR)
     waiting = []
+    for x, nets in ((resistor_x, ("zp", "xp")), (-resistor_x, ("zn", "xn"))):
+        head, foot = draw_resistor(x, plate_top, "XRZP", nets)
+        strap(head, total / 2)
+        waiting.append(foot)
+    resistor_bottom = plate_top - SIZES["XRZP"][1] - 4.6
+    resistor_half = -resistor_x + SIZES["XRZP"][0] / 2 + 0.2
 
     # everything drawn so far as (bottom, top, half width), for the wing capacitors
-    drawn = [(first, max(height(cap) for cap in caps), total / 2)]
+    drawn = [(first, plate_top, total / 2), (resistor_bottom, plate_top, resistor_half)]
     for spec in rows:
         left, centre, pmos = spec["left"], spec["centre"], spec["pmos"]
         tallest = max(height(island) for island in left + ([centre] if centre else []))
-        upper += [pin for pin in waiting if pin[3] > first + 1.5]
-        waiting = [pin for pin in waiting if pin[3] <= first + 1.5]
-        heads = [(resistor_x, "zp", "met1", 0.0), (-resistor_x, "zn", "met1", 0.0)] if spec["resistor"] else []
-        _, slot = slots(upper, measured(spec)[0] + heads, crossings)
+        upper += [pin for pin in waiting if pin[3] > first]
+        waiting = [pin for pin in waiting if pin[3] <= first]
+        _, slot = slots(upper, measured(spec)[0], crossings)
         top = first - max(slot.values(), default=0) * pitch - 0.8
         bottom = top - tallest - 0.13
         lower, below, total = row(bottom, left, centre, pmos)
-        if spec["resistor"]:
-            for x, nets in ((resistor_x, ("zp", "xp")), (-resistor_x, ("zn", "xn"))):
-                head, foot = draw_resistor(x, top, "XRZP", nets)
-                lower.append(head)
-                waiting.append(foot)
         router.channel(upper, lower, first, pitch, crossings)
         drawn.append((bottom - 0.6, top + 0.8, total / 2))
 
@@ -742,10 +775,9 @@ def draw():
         plate = bottom + 0.4
         for cap in spec["wing"]:
             reach = plate + height(cap)
-            inner = max([WING_CORRIDOR] + [half for low, high, half in drawn
+            inner = max([corridor] + [half for low, high, half in drawn
                                            if low < reach + CAP_GAP and high > plate - CAP_GAP])
             x = -(inner + CAP_GAP + width(cap))
-            assert x > resistor_x + 3, "a wing capacitor runs into the nulling resistor"
             below += draw_mim(x, plate, cap)[1] + draw_mim(-x - width(cap), plate, mirrored(cap))[1]
             router.blocked.append((x, -inner - CAP_GAP, plate, reach))
             router.blocked.append((inner + CAP_GAP, -x, plate, reach))
@@ -756,13 +788,14 @@ def draw():
         upper, first, pitch, crossings = below, bottom - 1.4, TRACK_PITCH, spec["crossings"]
     assert not waiting, "the nulling resistors reach below the last row"
 
-    # bottom: sense and CMFB sampling capacitors, terminals facing up
+    # bottom: sense and CMFB sampling capacitors, terminals facing up, the CMFB node's capacitor on the axis
     caps = [capacitor("XCSP", "csp", "csq", +1), capacitor("XCMP", "vctl", "OUTP", +1)]
+    centre = capacitor("XCVC", "vctl", "VSSA", +1, style="centred")
     pitch = CAP_TRACK_PITCH
-    _, slot = slots(upper, pins_of(caps, None, False)[0], crossings)
+    _, slot = slots(upper, pins_of(caps, centre, False)[0], crossings)
     last = first - max(slot.values(), default=0) * pitch
-    bottom = last - 2.8 - 0.2 - max(cap["l"] for cap in caps)
-    lower, _, total = row(bottom, caps, None, False)
+    bottom = last - 2.8 - 0.2 - max(cap["l"] for cap in caps + [centre])
+    lower, _, total = row(bottom, caps, centre, False)
     router.channel(upper, lower, first, pitch, crossings)
     drawn.append((bottom, last, total / 2))
 
@@ -770,8 +803,23 @@ def draw():
     router.draw()
 
 
+def draw_core():
+    """the corridor beside the narrow rows widens by a spine pitch until every spine finds room"""
+    global cell
+    corridor = WING_CORRIDOR
+    while corridor < WING_CORRIDOR + 4 * SPINE_PITCH:
+        try:
+            draw(corridor)
+            return
+        except NoRoom as error:
+            print(f"{error} in a corridor of {corridor:.1f} um", file=sys.stderr)
+        cell = gdstk.Cell("whiga_opamp")
+        corridor += SPINE_PITCH
+    raise SystemExit("whiga_opamp: the spines found no room")
+
+
 if __name__ == "__main__":
-    draw()
+    draw_core()
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(cell)
     library.write_gds(sys.argv[1] if len(sys.argv) > 1 else "build/gds/whiga_opamp.gds")

@@ -4,23 +4,23 @@
 * bias reference and mirrors
 XMPB IBIAS IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=14.5 L=1 ad=4.205 as=4.205 pd=29.58 ps=29.58
 * 14.5/1: gm/ID 12 at 10 uA, unit of every PMOS mirror
-XMPT tail IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=29 L=1 ad=8.41 as=8.41 pd=58.58 ps=58.58
-* 29/1: tail 20 uA, 2 x IBIAS
+XMPT tail IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=58 L=1 ad=16.82 as=16.82 pd=116.6 ps=116.6
+* 58/1: tail 4 x IBIAS, 38 uA at tt
 XMPO1 OUTP IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=116 L=1 ad=33.64 as=33.64 pd=232.58 ps=232.58
 * 116/1: 8 x IBIAS, 80 uA, carries MA + MB + MC at their output VDS
 XMPO2 OUTN IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=116 L=1 ad=33.64 as=33.64 pd=232.58 ps=232.58
 * 116/1: as XMPO1
 
 * input pair
-XMP1 xp INP tail tail sky130_fd_pr__pfet_01v8 W=18.6 L=0.5 ad=5.394 as=5.394 pd=37.78 ps=37.78
-* 18.6/0.5: gm1 150 uS at gm/ID 15, body on the tail for ss_cold headroom
-XMP2 xn INN tail tail sky130_fd_pr__pfet_01v8 W=18.6 L=0.5 ad=5.394 as=5.394 pd=37.78 ps=37.78
-* 18.6/0.5: as XMP1
+XMP1 xp INP tail tail sky130_fd_pr__pfet_01v8 W=37.2 L=0.5 ad=10.79 as=10.79 pd=74.98 ps=74.98
+* 37.2/0.5: gm1 289 uS at 19 uA (gm/ID 15) at tt, body on the tail for ss_cold headroom
+XMP2 xn INN tail tail sky130_fd_pr__pfet_01v8 W=37.2 L=0.5 ad=10.79 as=10.79 pd=74.98 ps=74.98
+* 37.2/0.5: as XMP1
 
 * first-stage loads, gates from the common-mode stage
 XMN1A xp ncm VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.12 L=1 ad=0.325 as=0.325 pd=2.82 ps=2.82
 XMN1B xp ncm VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.12 L=1 ad=0.325 as=0.325 pd=2.82 ps=2.82
-* 2 x 1.12/1: 10 uA at gm/ID 10, long for first-stage gain, units of XMNC
+* 2 x 1.12/1: 19 uA at gm/ID 7 at tt, a low noise factor, units of XMNC
 XMN2A xn ncm VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.12 L=1 ad=0.325 as=0.325 pd=2.82 ps=2.82
 XMN2B xn ncm VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.12 L=1 ad=0.325 as=0.325 pd=2.82 ps=2.82
 * 2 x 1.12/1: as XMN1A, XMN1B
@@ -28,8 +28,8 @@ XMN2B xn ncm VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.12 L=1 ad=0.325 as=0.325 pd=2
 * common-mode inverting stage
 * The SC node vctl drives a PMOS whose current the loads mirror. Driving the
 * NMOS load gates straight from the SC node would close a positive loop.
-XMPC ncm vctl VDDA VDDA sky130_fd_pr__pfet_01v8 W=7.25 L=1 ad=2.103 as=2.103 pd=15.08 ps=15.08
-* 7.25/1: 5 uA when vctl sits at V(IBIAS)
+XMPC ncm vctl VDDA VDDA sky130_fd_pr__pfet_01v8 W=14.5 L=1 ad=4.205 as=4.205 pd=29.58 ps=29.58
+* 14.5/1: 9.8 uA at tt when vctl sits at V(IBIAS)
 XMNC ncm ncm VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.12 L=1 ad=0.325 as=0.325 pd=2.82 ps=2.82
 * 1.12/1: one load unit, so each load carries 2 x I(XMPC)
 
@@ -42,6 +42,8 @@ XCSP csp csq sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 MF=1
 * 6.9 x 6.9: equal to the sense capacitor, so each refresh removes half of a common-mode error
 XCSN csn csr sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 MF=1
 * 6.9 x 6.9: as XCSP
+XCVC vctl VSSA sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
+* 10 x 10: about 200 fF, lowers the common-mode loop gain for its margin in phiB at slow, cold corners
 
 * refresh in phi1
 XTRP1 csp phi1 VCM VSSA sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -165,24 +167,25 @@ XCHAP gap VSSA sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
 * 5 x 5: about 58 fF, cuts the feedback of the held gates' Cgd from the output
 XCHAN gan VSSA sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
 * 5 x 5: as XCHAP
-XCHBP gbp VSSA sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
-* 5 x 5: as XCHAP
-XCHBN gbn VSSA sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
-* 5 x 5: as XCHAP
+XCHBP gbp VSSA sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
+* 10 x 10: about 200 fF. The charge of XSBP opening moves MB's held drive, which phiC
+* corrects only by its loop gain, so MB holds on four times MA's capacitor
+XCHBN gbn VSSA sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
+* 10 x 10: as XCHBP
 
 * first-stage reset
 XSR xp phir xn VSSA sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 1/0.15: shorts vX in 12.5 ns
 
 * Miller compensation
-XCCP zp OUTP sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5 MF=1
-* 15.5 x 15.5: about 0.5 pF, GBW near 45 MHz, so phiB and phiC settle past the phiR kick. Bottom plate on the output
-XCCN zn OUTN sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5 MF=1
-* 15.5 x 15.5: as XCCP
-XRZP zp xp VSSA sky130_fd_pr__res_high_po_1p41 W=1.41 L=20
-* 1.41 x 20: nulling resistor at a kit width, no switch in series
-XRZN zn xn VSSA sky130_fd_pr__res_high_po_1p41 W=1.41 L=20
-* 1.41 x 20: as XRZP
+XCCP zp OUTP sky130_fd_pr__cap_mim_m3_1 W=18.5 L=18.5 MF=1
+* 18.5 x 18.5: about 0.69 pF, loop unity-gain frequency 23 MHz at tt, 17 MHz at ss. Bottom plate on the output
+XCCN zn OUTN sky130_fd_pr__cap_mim_m3_1 W=18.5 L=18.5 MF=1
+* 18.5 x 18.5: as XCCP
+XRZP zp xp VSSA sky130_fd_pr__res_high_po_1p41 W=1.41 L=24
+* 1.41 x 24: 6.0 kOhm at tt, Cc (Rz - 1/gm2) 2.3 ns. No switch in series, power-down leaves the path closed
+XRZN zn xn VSSA sky130_fd_pr__res_high_po_1p41 W=1.41 L=24
+* 1.41 x 24: as XRZP
 
 * output short in phi1
 XSON OUTP phi1 OUTN VSSA sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -76,9 +76,25 @@ XIC10 PHIC_DC phic_d2 VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 ad=0.1
 XIR1 phir_b PHIR VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XIR2 phir_b PHIR VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * 0.42/0.15 with HVT PMOS: minimum inverter, phiR buffer
-XIR3 PHIR_BUF phir_b VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* reset also in the gaps between sub-phases
+* Between the fall of phiA or phiB and the next sub-phase no second-stage
+* device is on vX, and the Miller capacitors alone close a positive loop that
+* lets vX run off for 12.5 ns. The gap term starts from the delayed
+* complements, so it rises only after the interstage switch has opened.
+XIG1 gap_b PHI2_BUF gap_n1 VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIG2 gap_n1 PHIA_DC gap_n2 VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIG3 gap_n2 PHIB_DC gap_n3 VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIG4 gap_n3 PHIC_DC VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIG5 gap_b PHI2_BUF VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIG6 gap_b PHIA_DC VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIG7 gap_b PHIB_DC VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIG8 gap_b PHIC_DC VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* 0.42/0.15 with HVT PMOS: four-input NAND, low in phi2 while no sub-phase is on
+XIR3 PHIR_BUF phir_b rst_n1 VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIR5 rst_n1 gap_b VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XIR4 PHIR_BUF phir_b VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* 0.42/0.15 with HVT PMOS: second inverter, phir for the reset switch
+XIR6 PHIR_BUF gap_b VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* 0.42/0.15 with HVT PMOS: NAND of phir_b and gap_b, the reset on phiR or in a gap
 
 * wire estimates
 Cw_phia_b phia_b VSSA 1f
@@ -91,5 +107,6 @@ Cw_phic_b phic_b VSSA 1f
 Cw_phic_d1 phic_d1 VSSA 1f
 Cw_phic_d2 phic_d2 VSSA 1f
 Cw_phir_b phir_b VSSA 1f
+Cw_gap_b gap_b VSSA 1f
 
 .ends whiga_opdrv

@@ -14,4 +14,5 @@ routed through the channel meant for the other.
 
 The mirrored resistor now keeps which head leaves upwards, so zn leaves where
 zp does. zp and zn then agreed to 0.00%. The resistors have since moved to
-the wings and stand upright, with zp at the upper head in both halves.
+the wings and then beside the Miller capacitors, and stand upright, with zp at
+the upper head in both halves.

@@ -20,4 +20,6 @@ enough for every spine pushed the capacitors out to a core 63.6 um wide. The
 sense and sampling capacitors therefore stay in a row of their own below the
 CMFB switches, and only the hold capacitors stand in the wings, beside the
 load rows, where spines keep a corridor of 10 um each side of the axis. The
-nulling resistors stand upright at the edges of the same wings.
+nulling resistors stand upright at the edges of the same wings. The corridor
+has since grown to 11 um, and the resistors have moved beside the Miller
+capacitors (Larger hold capacitor in the wing).
