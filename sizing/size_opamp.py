@@ -11,21 +11,21 @@ import numpy as np
 # LVT current density depends on width, so MA, MB, MC and the VB3 replica share
 # one unit, and the first-stage loads share the unit of the CMFB diode.
 DEVICES = [
-    ("XMP1/XMP2", "pfet_01v8", 0.5, 15, 10e-6, 1, "input pair, gm1 150 uS"),
+    ("XMP1/XMP2", "pfet_01v8", 0.5, 15, 20e-6, 1, "input pair, gm1 300 uS"),
     ("XMPB", "pfet_01v8", 1.0, 12, 10e-6, 1, "IBIAS diode, mirror unit"),
-    ("XMPT", "pfet_01v8", 1.0, 12, 20e-6, 1, "tail, 2 x IBIAS"),
+    ("XMPT", "pfet_01v8", 1.0, 12, 40e-6, 1, "tail, 4 x IBIAS"),
     ("XMPO1/XMPO2", "pfet_01v8", 1.0, 12, 80e-6, 1, "output loads, 8 x IBIAS for MA + MB + MC at their VDS"),
     ("XMPR", "pfet_01v8", 1.0, 12, 5e-6, 1, "replica feed"),
-    ("XMPC", "pfet_01v8", 1.0, 12, 5e-6, 1, "CMFB inverting stage, gate on vctl"),
+    ("XMPC", "pfet_01v8", 1.0, 12, 10e-6, 1, "CMFB inverting stage, gate on vctl"),
     ("XMPI", "pfet_01v8", 0.5, 15, 5e-6, 1, "replica input device at VCMI"),
-    ("XMN1x/XMN2x", "nfet_01v8", 1.0, 10, 10e-6, 2, "first-stage loads"),
-    ("XMNC", "nfet_01v8", 1.0, 10, 5e-6, 1, "CMFB diode"),
+    ("XMN1x/XMN2x", "nfet_01v8", 1.0, 7, 20e-6, 2, "first-stage loads, low gm/ID for their noise"),
+    ("XMNC", "nfet_01v8", 1.0, 7, 10e-6, 1, "CMFB diode"),
     ("XMAx/XMBx/XMCx", "nfet_01v8_lvt", 0.5, 15, 25e-6, 5, "second stage, one of three per side"),
     ("XMRB", "nfet_01v8_lvt", 0.5, 15, 5e-6, 1, "VB3 replica, one unit of MA"),
 ]
 
-BUDGET = {"tail": 20e-6, "second stage": 160e-6, "IBIAS diode": 10e-6,
-          "replica": 5e-6, "CMFB stage": 5e-6}
+BUDGET = {"tail": 40e-6, "second stage": 160e-6, "IBIAS diode": 10e-6,
+          "replica": 5e-6, "CMFB stage": 10e-6}
 
 
 def load(folder, device, corner, length):
@@ -69,13 +69,14 @@ def main():
     # input stage headroom at ss_cold, 1.62 V, VCMI 0.2 V
     pair = load(arguments.tables, "pfet_01v8", "ss_cold", 0.5)
     tail = load(arguments.tables, "pfet_01v8", "ss_cold", 1.0)
-    vsg = at_density(pair, 10e-6 / widths["XMP1/XMP2"], 2)
-    vdsat_tail = at_density(tail, 20e-6 / widths["XMPT"], 4)
+    vsg = at_density(pair, 20e-6 / widths["XMP1/XMP2"], 2)
+    vdsat_tail = at_density(tail, 40e-6 / widths["XMPT"], 4)
     room = 1.62 - 0.2 - vsg
     print(f"\nss_cold: VSG(pair) {vsg:.3f} V, tail VSD {room:.3f} V against VDSAT {vdsat_tail:.3f} V")
     print(f"current at tt: {sum(BUDGET.values()) * 1e6:.0f} uA")
-    print("Miller capacitor: 0.5 pF, GBW", f"{150e-6 / (2 * 3.14159 * 0.5e-12) / 1e6:.0f} MHz")
-    print("hold capacitors on the MA and MB gates: 58 fF each")
+    print("Miller capacitor: 0.69 pF, GBW", f"{300e-6 / (2 * 3.14159 * 0.69e-12) / 1e6:.0f} MHz")
+    print("nulling resistor: res_high_po 1.41 x 24 um, about 6.0 kOhm")
+    print("hold capacitors: 58 fF on the MA gates, 200 fF on the MB gates")
 
 
 if __name__ == "__main__":
