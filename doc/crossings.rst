@@ -207,3 +207,115 @@ circuit, doc/notes/extracted_netlist_merge.rst), both on 2026-12-21.
      - 0.802
 
 Every figure holds its row.
+
+Re-spun op-amp on the extracted core, commit d54e9d0
+----------------------------------------------------
+
+``make crossings`` on the re-spun op-amp, drawn as a mirrored pair and
+extracted (run on 2026-12-21). Teff is the least of the six cases of the
+residue testbench, the drift the largest change of Teff 5 ns before the sample.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - code error (LSB)
+     - wake error (LSB)
+     - power (mW)
+     - Teff (dB)
+     - spread (dB)
+     - drift (dB)
+     - phase margin A / B / C (deg)
+     - CM margin (deg)
+   * - ss_lowrc_cold
+     - 0.4689
+     - 0
+     - 0.794
+     - 115.6
+     - 0.56
+     - 0.15
+     - 73.3 / 64.8 / 77.8
+     - 48.2
+   * - ff_hot_lowv
+     - 0.4658
+     - 0
+     - 0.866
+     - 109.2
+     - 0.70
+     - 0.15
+     - 78.2 / 72.4 / 82.5
+     - 59.2
+   * - ff_highrc_cold
+     - 0.8019
+     - 0
+     - 0.655
+     - 115.2
+     - 0.94
+     - 0.76
+     - 76.5 / 71.6 / 81.5
+     - 61.1
+   * - sf
+     - 0.4696
+     - 0
+     - 0.853
+     - 112.9
+     - 1.10
+     - 0.03
+     - 76.9 / 71.5 / 81.3
+     - 58.6
+   * - fs
+     - 0.4684
+     - 0
+     - 0.894
+     - 115.0
+     - 0.29
+     - 0.15
+     - 77.5 / 70.9 / 81.5
+     - 57.3
+
+Every figure holds its row, the project row teff_drift included. The common-mode
+margin at ss_lowrc_cold, 48.2 deg, is again the smallest margin of all
+crossings (46.4 deg before the re-spin).
+
+Residue mismatch samples at the slow corners, commit d54e9d0
+------------------------------------------------------------
+
+CI runs the residue testbench's ten fixed-seed mismatch samples at tt only.
+The same samples were run at ss_cold and ss_hot on the re-spun, drawn and
+extracted core with ``signoff sim signoff/whiga.toml residue --corner
+ss_cold,ss_hot --samples 10``. Each figure is the least, or for the drift the
+largest, over the ten samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Teff, least of six (dB)
+     - T1 (dB)
+     - TA (dB)
+     - drift (dB)
+     - least fall phiB to phiC (dB)
+     - failed samples
+   * - ss_cold
+     - 112.6
+     - 87.3
+     - 54.8
+     - 10.54
+     - 25.2
+     - sample 5
+   * - ss_hot
+     - 112.2
+     - 84.8
+     - 51.7
+     - 0.97
+     - 27.3
+     - none
+
+Sample 5 at ss_cold failed the measurement. Its summing node holds an offset
+of -3.65 mV, and at the ends of phiA vE still differs by up to 0.4 mV between
+amplifications of the same residue, so phiA had not settled and one case gave
+a negative feedback factor. The nominal run at ss_cold settles phiA to 1 mV
+only 115 ns into its 187.5 ns, with an overshoot of 226 mV. At ss_cold the
+drift of the nine other samples is 1.6 to 10.5 dB, so the teff_drift row,
+missed there on the nominal run, is missed on every sample. At ss_hot every
+sample holds every row, teff_drift included.
