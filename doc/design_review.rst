@@ -150,7 +150,7 @@ The landed converter was read at a design review (every leaf netlist, the conver
    * - D10
      - A model built from the sub-phase loop gains alone missed the residue testbench's Teff by 31 to 46 dB at four corners. The steps at the starts of phiB and phiC (switch charge, phiR and the gates' common-mode step through the unequal halves) set the deficit that the later sub-phases work on.
      - high
-     - The loop testbench runs two amplifications and prints MB's and MC's gate drives at the ends of phiB and phiC. The model carries the deficits that follow from them as hold_a and hold_b. At the slow corners the residue testbench samples an unsettled phiC tail near its zero crossing, which the model does not follow, and model_agreement stays on the pending list there after three attempts.
+     - The loop testbench runs two amplifications and prints MB's and MC's gate drives at the ends of phiB and phiC. The model carries the deficits that follow from them as hold_a and hold_b. At the slow corners the residue testbench sampled an unsettled phiC tail near its zero crossing, which the model does not follow. On the re-spun op-amp (F1 to F3) the 0.4 V cases drift by 1.1 dB at ss_cold and at most 0.5 dB elsewhere, and the row is met at every corner.
      - model_agreement at every corner; doc/notes/model_dry_check.rst, doc/notes/model_agreement.rst
    * - D11
      - The loop testbench's held point was 2.1% off the transient's at ff_hot, and its phiA loop gain read 48.1 dB against the residue testbench's TA of 54.8 dB.

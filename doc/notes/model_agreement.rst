@@ -58,3 +58,23 @@ settling time per sub-phase cannot place such a crossing to the few
 nanoseconds that 3 dB needs at 120 to 150 dB. The converter's own figures do
 not depend on it: every Teff is above 100 dB, and the model's SNDR and INL
 are set by noise and quantisation.
+
+On the re-spun op-amp. With the nulling resistor, the reset in the gaps
+between sub-phases and the other changes of doc/notes/opamp_respin.rst, the
+0.4 V cases of the six-case run drift by 1.1 dB at ss_cold and at most 0.5 dB
+elsewhere, and the model, unchanged, agrees with the 0.4 V pair at every
+corner. The clean-clone CI run of commit bf01fcb gives:
+
+======== ============= ============ ==========
+corner   model (dB)    residue (dB) error (dB)
+======== ============= ============ ==========
+tt       115.0         115.1        0.05
+ss_cold  118.7         119.6        0.86
+ss_hot   114.4         115.6        1.23
+ff_hot   107.5         106.1        1.33
+ff_cold  112.5         111.8        0.70
+======== ============= ============ ==========
+
+The row left the pending list. The transistors' figure is the 0.4 V pair's
+(bench/residue_pair.sp), which is where the model's parameters come from; the
+loop-gain rows take the least of the residue testbench's six cases.
