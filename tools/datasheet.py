@@ -724,13 +724,16 @@ CHANGES = [
      "Two stages, second stage three parallel common-source devices MA, MB, MC, VB3 from a "
      "replica of the first stage, triode MR with CM for compensation (section II-C)",
      "PMOS input pair with NMOS loads, LVT NMOS MA, MB, MC of 7.4/0.5 um at 25 uA each, VB3 from "
-     "a replica branch into one unit of MA, 58 fF MIM hold capacitors on the gates of MA and MB, "
-     "0.5 pF Miller capacitors with a res_high_po nulling resistor, outputs shorted in phi1",
+     "a replica branch into one unit of MA, MIM hold capacitors of 58 fF on the gates of MA and "
+     "200 fF on those of MB, 0.69 pF Miller capacitors with a 6.0 kOhm res_high_po nulling "
+     "resistor, vX reset in phiR and in the gaps between sub-phases, outputs shorted in phi1",
      "With the summing nodes at VCMI = 0.2 V the PMOS pair keeps its tail in saturation at "
      "1.62 V and -40 C (Design review, case R3). LVT devices keep vX low enough for NMOS "
      "interstage switches there. VB3 and the first-stage common mode follow MA's current "
-     "density (case R1). The hold capacitors reduce the feedback of the held gates' Cgd from "
-     "the output."),
+     "density (case R1). The triode MR spread 4.3 to 1 over the corners (case F2). Without the "
+     "reset in the gaps the Miller capacitors let vX run off while no second-stage device is on "
+     "it (case E3), and MB's larger capacitor keeps the charge of its switch from setting the "
+     "error after phiC (case E4)."),
     ("Common-mode loop",
      "Not shown (section II-C)",
      "Switched-capacitor CMFB sensing the outputs, refreshed to VCM in phi1 and connected in "
