@@ -258,12 +258,12 @@ The drawn core, the model and the plan of the next work were read at commit c9a1
      - res_high_po at 1.41 um.
      - LVS and DRC of the core; the schematic's comment
    * - E3
-     - In the 12.5 ns between the fall of phiA or phiB and the next sub-phase no second-stage device is on vX, and the Miller capacitors close a positive loop through the feedback network. At tt vX ran from -15.6 to -3.7 mV and vE reached 2.1 mV before phiR.
+     - In the 12.5 ns between the fall of phiA or phiB and the next sub-phase no second-stage device is on vX, and the Miller capacitors close a positive loop through the feedback network. On the schematic of the first re-spin attempt at tt, vX ran from -15.6 to -3.7 mV and vE reached 2.1 mV before phiR.
      - high
      - whiga_opdrv also resets vX in those gaps, from the delayed complements, so the reset starts only after the interstage switch has opened. The summing-node step 10 ns into phiC fell from 5.9% to 0.78% of the end-of-phiA error at tt.
      - loop (start_c_ratio) and residue at every corner
    * - E4
-     - When XSBP opens at the end of phiB, MB's held drive moved by 13%, which phiC corrects only by its own loop gain. |dvE| then fell less than the required 15 dB from phiB to phiC at tt and at the fast corners.
+     - When XSBP opens at the end of phiB, MB's held drive moved by 13% (schematic of the second re-spin attempt at tt), which phiC corrects only by its own loop gain. |dvE| then fell less than the required 15 dB from phiB to phiC at tt and at the fast corners.
      - high
      - MB holds on a 10 x 10 um capacitor, four times MA's. Wider switches to keep the pole lowered Teff by 5 to 9 dB.
      - residue at every corner (the 15 dB fall is checked in every case)

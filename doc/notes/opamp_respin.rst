@@ -12,18 +12,21 @@ Causes
 ------
 
 Probes of vX, the held gates and vE (odd parts, first amplification less
-second) on the schematic at tt and ss_cold showed four mechanisms:
+second) on the schematic at tt and ss_cold, with the sizing of attempts 1 and
+2 below, showed four mechanisms:
 
 * The triode nulling device spreads 4.3 to 1 over the corners, and at the slow
   corners its zero traps a closed-loop pole below the unity-gain frequency.
 * Between the fall of phiA or phiB and the next sub-phase, 12.5 ns, no
   second-stage device is on vX. The Miller capacitors then close a positive
   loop from vX to the output and back through the feedback factor, and vX runs
-  off: at tt it moved from -15.6 to -3.7 mV and vE reached 2.1 mV before phiR.
+  off: at tt (attempt 1) it moved from -15.6 to -3.7 mV and vE reached 2.1 mV
+  before phiR.
   The phiR pulse at the start of phiC then had to correct about 0.5 mV of vX
   instead of MB's drive of 0.13 mV.
 * When XSBP opens at the end of phiB, MB's held drive moves by 13% (16.7 uV
-  of 128 uV at tt), and phiC corrects that only by its own loop gain. This
+  of 128 uV at tt, attempt 2), and phiC corrects that only by its own loop
+  gain. This
   sets the error left after phiC and so the fall of |dvE| from phiB to phiC
   that the residue measurement requires to be at least 15 dB.
 * The loop unity-gain frequency falls from 18 MHz at tt to 13 MHz at the
@@ -32,8 +35,9 @@ second) on the schematic at tt and ss_cold showed four mechanisms:
 Attempts
 --------
 
-Each attempt was run on a copy of the schematic with `signoff sim
-signoff/whiga.toml loop noise residue --schematic` at the five corners.
+Each attempt was run on a copy of the schematic of commit 6a81cc9, changed as
+the table says, with `signoff sim signoff/whiga.toml loop noise residue
+--schematic` at the five corners.
 
 .. list-table::
    :header-rows: 1
@@ -46,7 +50,7 @@ signoff/whiga.toml loop noise residue --schematic` at the five corners.
    * - 2. Attempt 1 with the first stage reset in the gaps between sub-phases (whiga_opdrv)
      - The summing-node step 10 ns into phiC fell from 5.9% to 0.78% of the end-of-phiA error at tt (start_c_ratio of the loop testbench). The fall from phiB to phiC stayed under 15 dB at tt and ff, and at ss_cold phiA did not settle, with the common-mode loop at 45 deg.
    * - 3. Loads back to 1.12/1 (gm/ID 7 at 19 uA), Cc 0.69 pF (18.5 x 18.5 um), Rz 1.41 x 24 um, MB's hold capacitor 10 x 10 um, 200 fF on vctl, gap reset kept
-     - Adopted. Schematic: least Teff 109.6 dB (ff_hot), drift at most 0.64 dB (ss_hot), fall from phiB to phiC at least 19.3 dB, phase margins at least 66 deg, common-mode margin at least 58.3 deg and 53.3 deg at the crossing ss_lowrc_cold. Noise 237.5 to 302.2 uV.
+     - Adopted. Schematic: least Teff 109.6 dB (ff_hot), drift at most 0.64 dB (ss_hot), fall from phiB to phiC at least 19.3 dB, phase margins at least 66 deg, common-mode margin at least 58.3 deg and 53.3 deg at the crossing ss_lowrc_cold. Noise 237.5 to 302.2 uV, run before the capacitor on vctl was added.
    * - Noise: attempt 3 with Cc 0.94 pF and a 60 uA tail
      - Noise 229.6 to 292.8 uV for about 50 uA more an op-amp, drift 1.05 dB at ss_hot. Not adopted.
 
@@ -84,7 +88,7 @@ Noise
 -----
 
 A .noise run at ff_hot with its contributions listed per device (phiC
-configuration, attempt 3) puts about 45% of the sampled noise power in the next
+configuration, on the sizing of attempt 1, not repeated on attempt 3) puts about 45% of the sampled noise power in the next
 stage's own sampling switches, which is that stage's kT/C and does not depend
 on the op-amp, and about 27% in the second stage (MA, MB and MC of both sides
 and the PMOS output loads, all of which stay current sources in phiC). The

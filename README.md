@@ -48,7 +48,7 @@ The transistor figures below are from ngspice at the corners of the specificatio
 
 The power row's text is that of the locked limits. Its figure is the power delivered by VDDA, VREFP, VREFN and VCM together. At tt VDDA delivers 0.855 mW, VREFP 0.012 mW, VREFN -0.006 mW (it sinks current, and counts by magnitude) and VCM under 0.1 uW.
 
-The noise row is a stretch row and an estimate from .noise, because ngspice has no periodic noise analysis. It is referred from the next stage's sampling capacitors, where a .noise run at ff_hot with its contributions listed per device puts about 45% of the noise power in that stage's own sampling switches and about 27% in the second stage of the op-amp (MA, MB and MC of both sides and the PMOS output loads). The stage's own kT/C is 117 uV at tt. doc/notes/opamp_respin.rst records the attempts on it.
+The noise row is a stretch row and an estimate from .noise, because ngspice has no periodic noise analysis. It is referred from the next stage's sampling capacitors, where a .noise run at ff_hot with its contributions listed per device (on an earlier sizing of the re-spin, doc/notes/opamp_respin.rst) puts about 45% of the noise power in that stage's own sampling switches and about 27% in the second stage of the op-amp (MA, MB and MC of both sides and the PMOS output loads). The stage's own kT/C is 117 uV at tt. doc/notes/opamp_respin.rst records the attempts on it.
 
 The model's SNDR is 58.35 dB at ss_hot and 58.92 dB at ss_cold (58.01 to 58.81 dB at the other corners), for a -1 dBFS sine of 4096 samples at 124.45 kHz. It is set by noise: with both noise sources off the tt parameters give 61.0 dB, the figure of an ideal 10-bit quantiser, and the op-amp noise that the model takes from the noise testbench (413 to 524 uV at the next stage's capacitors) is the largest part. The INL from a ramp of 18576 conversions is 0.28 to 0.36 LSB, the scatter of an 18-hit histogram under that noise. The model's Teff is within 1.33 dB of the 0.4 V pair's on the transistors at every corner (0.05 dB at tt, 0.86 dB at ss_cold, 1.23 dB at ss_hot, 1.33 dB at ff_hot, 0.70 dB at ff_cold; doc/notes/model_agreement.rst). The planted fault mdac_cf_one_size_off, both feedback capacitors drawn 1 um narrow, gives a stage gain of 2.088 in the model testbench and an SNDR of 38.7 dB at both slow corners.
 
