@@ -1,5 +1,6 @@
 * operating point of sub-phase $phase (1 phiA, 2 phiB, 3 phiC) held at its end
 * in the transient; needs $tran_plot and $vdd_level, sets $tag and $refused
+* With $next_opamp set, the next stage's op-amp in its phi1 is held and checked too.
 set tags = ( a b c )
 set ends = ( 2199n 2299n 2385n )
 set phia_levels = ( $vdd_level 0 0 )
@@ -21,6 +22,15 @@ foreach node outp outn sump sumn
 end
 foreach node xp xn vb3 tail vctl gap gan gbp gbn
   meas tran {$node}_$tag find v(xamp.$node) at=$at
+end
+if $?next_opamp
+  meas tran next_supply_$tag find i(vnext_amp) at=$at
+  foreach node noutp noutn
+    meas tran {$node}_$tag find v($node) at=$at
+  end
+  foreach node xp xn vctl
+    meas tran next_{$node}_$tag find v(xnamp.$node) at=$at
+  end
 end
 
 * switches as at the end of the sub-phase
@@ -54,6 +64,11 @@ foreach gate gap gan gbp gbn
   let hold = {$gate}_$tag
   alter vh$gate dc=$&hold
 end
+if $?next_opamp
+  alter rhnvctl 1e6
+  let hold = next_vctl_$tag - (noutp_$tag + noutn_$tag)/2
+  alter vhnvctl dc=$&hold
+end
 op
 
 * second pass without the drop of the leakage across the holds
@@ -66,6 +81,10 @@ alter vhvctl dc=$&hold
 foreach gate gap gan gbp gbn
   let hold = 2*{$tran_plot}.{$gate}_$tag - v(xamp.$gate)
   alter vh$gate dc=$&hold
+end
+if $?next_opamp
+  let hold = 2*({$tran_plot}.next_vctl_$tag - ({$tran_plot}.noutp_$tag + {$tran_plot}.noutn_$tag)/2) - (v(xnamp.vctl) - (v(noutp) + v(noutn))/2)
+  alter vhnvctl dc=$&hold
 end
 
 * The first pass is dropped, so an operating point that fails to make its
@@ -101,5 +120,30 @@ if op_error_mv > 2
 end
 if supply_error_pct > 1
   set refused = 1
+end
+if $?next_opamp
+  let worst = 0
+  foreach node noutp noutn
+    let error = abs(v($node) - {$tran_plot}.{$node}_$tag)
+    if error > worst
+      let worst = error
+    end
+  end
+  foreach node xp xn vctl
+    let error = abs(v(xnamp.$node) - {$tran_plot}.next_{$node}_$tag)
+    if error > worst
+      let worst = error
+    end
+  end
+  let op_error_mv = 1000*worst
+  let supply_error_pct = 100*abs(i(vnext_amp)/{$tran_plot}.next_supply_$tag - 1)
+  echo "next_op_error_{$tag}_mv = $&op_error_mv"
+  echo "next_supply_error_{$tag}_pct = $&supply_error_pct"
+  if op_error_mv > 2
+    set refused = 1
+  end
+  if supply_error_pct > 1
+    set refused = 1
+  end
 end
 destroy $curplot

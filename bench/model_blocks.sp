@@ -1,19 +1,19 @@
-whiga model_blocks: loop gains, gate drives and sampled noise of one stage for the model
+whiga model_blocks: loop gains, gate drives and held noise of one stage for the model
 
-* The loop testbench's transient, ac runs and figures, then the noise
-* testbench's .noise runs at the phiC point that the last ac runs left held,
-* so that the model testbench simulates the transient once.
+* The loop testbench's transient, ac runs and figures on the noise
+* testbench's circuit (the next stage's op-amp in place of its stand-ins),
+* then the noise testbench's .noise runs at the phiC point that the last ac
+* runs left held, so that the model testbench simulates the transient once.
 
-.include $ROOT/bench/stage_loop_circuit.inc
-
-* kT/C references, isolated from the circuit
-rktcp ktcp 0 1k
-cktcp ktcp 0 0.6p
-rktcn ktcn 0 1k
-cktcn ktcn 0 0.6p
+.include $ROOT/bench/stage_sources.inc
+.include $ROOT/bench/stage_amplifier.inc
+.include $ROOT/bench/stage_holds.inc
+.include $ROOT/bench/next_opamp.inc
+.include $ROOT/bench/held_charge.inc
 
 .control
 set num_threads=1
+set next_opamp
 .include $ROOT/bench/loop_transient.inc
 
 set refused = 0

@@ -1,25 +1,23 @@
-whiga noise: input-referred noise estimate of one stage
+whiga noise: held residue noise of one stage and input-referred noise estimate
 
 * An estimate: ngspice has no periodic noise analysis. The op-amp and the
 * switch resistances of its phi2 network are taken from .noise in the phiC
-* configuration, held as in the loop testbench, and integrated to 100 GHz on
-* the next stage's sampling capacitors, which also carries that stage's
-* switch noise. The stage's own sampled kT/C comes from two bench RC pairs of
-* the sampling capacitance (CS + CF = 0.6 pF a side), so it follows the corner
-* temperature. The sampled output is referred to the input by the stage gain
-* of 2.
+* configuration, held as in the loop testbench, with the next stage's op-amp
+* in its phi1 on the next summing nodes. The figure is the charge that the
+* next stage holds when its phi1e opens, and a known-answer sampling network
+* in the same run gives the first sample's kT/C at the corner temperature.
+* The post script refers both to the input.
 * The holds are noiseless and open in ac, since they stand in for charge.
 
-.include $ROOT/bench/stage_loop_circuit.inc
-
-* kT/C references, isolated from the circuit
-rktcp ktcp 0 1k
-cktcp ktcp 0 0.6p
-rktcn ktcn 0 1k
-cktcn ktcn 0 0.6p
+.include $ROOT/bench/stage_sources.inc
+.include $ROOT/bench/stage_amplifier.inc
+.include $ROOT/bench/stage_holds.inc
+.include $ROOT/bench/next_opamp.inc
+.include $ROOT/bench/held_charge.inc
 
 .control
 set num_threads=1
+set next_opamp
 * a 1 ns step cap moved no margin by more than 0.002 deg against 0.1 ns
 option reltol=1e-5 method=gear klu
 save vdda_src vamp#branch outp outn sump sumn xamp.xp xamp.xn xamp.vb3 xamp.tail xamp.gap xamp.gan xamp.gbp xamp.gbn xamp.vctl

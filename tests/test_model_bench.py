@@ -8,7 +8,7 @@ from whiga import model_bench as bench
 LOOP = {"t_a_db": 60.0, "t_b_db": 40.0, "t_c_db": 40.0,
         "ugf_a_mhz": 20.0, "ugf_b_mhz": 20.0, "ugf_c_mhz": 20.0,
         "drive_b_ratio": 0.01, "drive_c_ratio": 0.001}
-NOISE = {"sampled_out_uv": 500.0, "ktc_uv": 300.0}
+NOISE = {"held_uv": 500.0, "ktc_uv": 300.0}
 COMPARATOR = {"threshold_high_mv": 152.0, "threshold_low_mv": -149.0}
 CAPS = {"cs_ff": 300.0, "cf_ff": 250.0}
 
@@ -68,6 +68,21 @@ def test_not_a_number_fails():
     loop = dict(LOOP, t_a_db=math.nan)
     with pytest.raises(MeasurementError):
         bench.parameters(loop, NOISE, COMPARATOR, CAPS, 27.0)
+
+
+def test_opamp_noise_from_the_held_figure():
+    quiet = bench.parameters(LOOP, {"held_uv": 130.0, "ktc_uv": 117.0}, COMPARATOR, CAPS, 27.0)
+    assert quiet["opamp_noise_v"] == pytest.approx(math.sqrt(130.0 ** 2 - 117.0 ** 2) * 1e-6)
+
+
+def test_held_below_ktc_fails():
+    with pytest.raises(MeasurementError):
+        bench.parameters(LOOP, {"held_uv": 100.0, "ktc_uv": 117.0}, COMPARATOR, CAPS, 27.0)
+
+
+def test_missing_held_figure_fails():
+    with pytest.raises(MeasurementError):
+        bench.parameters(LOOP, {"sampled_out_uv": 500.0, "ktc_uv": 300.0}, COMPARATOR, CAPS, 27.0)
 
 
 def test_write_parameters_round_trip(tmp_path):

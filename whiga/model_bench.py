@@ -8,6 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import whiga.noise
 from whiga import MeasurementError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -110,10 +111,12 @@ def parameters(loop, noise, comparator, caps, temp_c, seed=1):
     left_b = settled(deficit_b, tb, fb, PHIB_SETTLE_NS)
     hold_b = (left_b - deficit_c) / deficit_b
 
-    sampled = need(noise, "sampled_out_uv", "noise") * 1e-6
+    # the held figure carries the next stage's own kT/C, which the model adds at sampling
+    held = need(noise, "held_uv", "noise") * 1e-6
     ktc = need(noise, "ktc_uv", "noise") * 1e-6
-    # the sampled figure carries the next stage's own kT/C, which the model adds at sampling
-    opamp_noise = math.sqrt(max(sampled ** 2 - ktc ** 2, 0.0))
+    if not held > ktc > 0:
+        raise MeasurementError(f"held noise {held * 1e6:.4g} uV is not above the kT/C of {ktc * 1e6:.4g} uV")
+    opamp_noise = math.sqrt(held ** 2 - ktc ** 2)
 
     high = need(comparator, "threshold_high_mv", "comparator") * 1e-3
     low = need(comparator, "threshold_low_mv", "comparator") * 1e-3
@@ -165,7 +168,8 @@ def main(argv=None):
         return 2
     try:
         blocks = {name: run_deck(name, folder, header, netlist) for name in BLOCK_DECKS}
-        values = parameters(blocks["model_blocks"], blocks["model_blocks"], blocks["comparator"], blocks["stage_caps"], float(temp))
+        noise, _ = whiga.noise.analyse(folder / "model_blocks")
+        values = parameters(blocks["model_blocks"], noise, blocks["comparator"], blocks["stage_caps"], float(temp))
         write_parameters(values, folder / "model.params")
 
         # the transistors' effective loop gain, only to compare, from the 0.4 V
