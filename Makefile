@@ -11,7 +11,7 @@ MODEL := build/model/tb_whiga_model
 MODEL_SOURCES := model/lint.vlt model/whiga_model_pkg.sv rtl/whiga_ctrl.sv \
   model/whiga_stage_model.sv model/whiga_adc_model.sv model/tb_whiga_model.sv
 
-.PHONY: setup build gds extracted layout typ corners crossings sizing datasheet flow model model-check dnl test clean
+.PHONY: setup build gds extracted layout typ corners crossings slew-record convert-worst sizing datasheet flow model model-check dnl test clean
 
 setup:
 	bash tools/setup.sh
@@ -102,6 +102,22 @@ CROSSINGS := ss_lowrc_cold,ff_hot_lowv,ff_highrc_cold,sf,fs
 crossings: build
 	signoff sim crossings/crossings.toml convert residue loop --corner $(CROSSINGS) \
 	  --samples 0 -j 3 --out build/crossings
+
+# currents of MA and of the rising slew in the worst residue step, on the
+# extracted core at the five corners and in ten mismatch samples at ss_cold;
+# outside CI. signoff sim exits non-zero while a sample misses the record's
+# row, so its status is printed and the record kept
+slew-record: build
+	signoff sim slew/slew.toml slew_record --corner tt,ss_cold,ss_hot,ff_hot,ff_cold --samples 0 -j 3 \
+	  --out build/slew_record
+	signoff sim slew/slew.toml slew_record --corner ss_cold --samples 10 -j 3 --out build/slew_record_samples || \
+	  echo "make slew-record: signoff sim exited non-zero, see the rows above"
+
+# the convert testbench on the inputs of each op-amp's largest residue steps,
+# at ss_cold and in three mismatch samples; outside CI
+convert-worst: build
+	signoff sim convert_worst/convert_worst.toml convert_worst --corner ss_cold --samples 3 -j 3 \
+	  --out build/convert_worst
 
 sizing:
 	$(PYTHON) sizing/gmid_tables.py

@@ -207,16 +207,20 @@ def step_figures(data):
     return figures, cases
 
 
-def phia_settling(data, count=2):
-    """Return (settle_ns, overshoot_mv), the worst of the amplifications.
+def phia_settling(data, count=2, which=None):
+    """Return (settle_ns, overshoot_mv), the worst of the amplifications,
+    or of those at the positions that which lists.
 
     settle_ns is the time from the start of phiA after which vO stays within
     SETTLE_V of its end-of-phiA value. overshoot_mv is the largest excursion
     of vO past that value in the direction of the step.
     """
     time, vo = data["time"], data["vo"]
+    samples = amplification_samples(data, count)
+    if which is not None:
+        samples = [samples[position] for position in which]
     settle, overshoot = [], []
-    for start, end, _, _ in amplification_samples(data, count):
+    for start, end, _, _ in samples:
         final = value_at(time, vo, end)
         step = final - value_at(time, vo, start)
         if abs(step) < 10 * SETTLE_V:
