@@ -8,9 +8,9 @@ taken through the P-to-N map (OUTP and OUTN, INP and INN, xp and xn, gap and
 gan, gbp and gbn, gcp and gcn, zp and zn, csp and csn, csq and csr). A track or
 spine of a P net therefore has its N twin at the mirror position. Nets without
 a twin take the axis or a pair of spines at mirrored places. A device with an
-odd number of fingers and no twin (XMNC and XMPR at the present sizes) either
+odd number of fingers and no twin (XMNC at the present sizes) either
 straddles the axis or is paired across it with another such device, which
-leaves a few tracks of ncm, vctl, rs, vb3 and IBIAS off the mirror. XCVC, the
+leaves a few tracks of ncm, vctl, vb3 and IBIAS off the mirror. XCVC, the
 only capacitor without a twin, is centred on the axis.
 
 Every device size comes from the table SIZES at the top of the script, keyed by
@@ -42,8 +42,9 @@ CMFB switches, NMOS         XTRP1, XTCP1, XTRP3, XTCP3, XSON
 Sense capacitors            XCSP, XCMP and their N twins, XCVC on the axis
 ==========================  ==================================================  ================================
 
-The core is 46.0 um wide. That width is set by the sense capacitor row with
-XCVC on the axis, and the hold capacitors end flush with it. The hold
+The core is 52.2 um wide. That width is set by the two PMOS mirror rows, which
+hold ten fingers of each output load a half. The sense capacitor row with
+XCVC on the axis is 46.0 um wide, and the hold capacitors end flush with it. The hold
 capacitors stand in the wings, outside a corridor of 11 um each side of the
 axis, because every spine that joins the rows above and below them must pass
 between them. XCHBP (10 x 10 um) stands on the channel below the upper load
@@ -64,8 +65,8 @@ where a dash is a dummy finger between an output strip and a source strip. The
 dummies restore the strip parity, so that each device has three source-left
 and two source-right fingers on the P side (two and three on the N side), and
 the three devices share one centroid. Both ends of the row are dummies in the
-same diffusion. The VB3 replica XMRB closes the inner end of the P row, and the
-N row has a dummy in its place.
+same diffusion. The VB3 replica XMRB has one unit at the inner end of each
+row, so the two rows are mirror images to the last finger.
 
 The first-stage loads and their reference XMNC sit in a grid of three rows
 around one centroid. The outer rows hold the load units, an xp unit left of
@@ -77,18 +78,18 @@ outer rows, which keeps the column sums of xp and xn equal.
 The input pair is a cross-coupled quad of drain-sharing pairs in the tail well
 (XMP1 above XMP2 on the left, the other way round on the right), with the VB3
 replica input XMPI on the axis in its own well. The PMOS mirrors on IBIAS sit
-in two rows of drain-sharing pairs of XMPO1 and XMPO2 (ABBA in each half, one
-centroid). XMPT's pairs share that diffusion, split between the two rows so
-that neither is wider than the sense capacitor row (41.9 and 44.2 um). XMPB
-and XMPC sit beside the upper and lower row, and XMPR on the axis of the lower
-row.
+in two rows of drain-sharing pairs of XMPO1 and XMPO2, one centroid. Each half
+of the upper row holds ABBA and one more A, and each half of the lower row
+BAAB and one more B, so the two rows together hold five pairs of each device a
+half. XMPT's pairs share that diffusion, split between the two rows. XMPB,
+XMPC and XMPR sit beside the rows, one finger each side of the axis.
 
 ========================  ======================================
 Arrangement               Finger counts it takes
 ========================  ======================================
 MA, MB, MC                five each, the order above
 input pair                a multiple of 4 for XMP1 and XMP2
-PMOS output mirrors       a multiple of 8 for XMPO1 and XMPO2
+PMOS output mirrors       a multiple of 4 for XMPO1 and XMPO2
 first-stage loads         two or more units a side
 XMPI                      an even number
 ========================  ======================================
@@ -162,11 +163,11 @@ nets, and a pair fails when the larger value exceeds the smaller by more than
 ============  ========  ========  ==========
 Pair          P (fF)    N (fF)    difference
 ============  ========  ========  ==========
-gap/gan       16.760    16.761    0.00%
-gbp/gbn       22.405    22.404    0.00%
-gcp/gcn       8.084     8.080     0.05%
-xp/xn         28.169    27.909    0.93%
-OUTP/OUTN     103.917   103.968   0.05%
+gap/gan       17.420    17.420    0.00%
+gbp/gbn       22.714    22.713    0.00%
+gcp/gcn       8.078     8.078     0.00%
+xp/xn         28.635    28.241    1.39%
+OUTP/OUTN     110.707   110.108   0.54%
 zp/zn         33.305    33.305    0.00%
 ============  ========  ========  ==========
 
@@ -179,8 +180,8 @@ Coupling                   P (fF)       N (fF)       first drawing (fF)
 =========================  ===========  ===========  =====================
 gap-csp, gan-csn           0.000        0.000        2.70, 0.12
 gbp-vctl, gbn-vctl         0.000        0.000        2.33, 0.11
-OUTP-IBIAS, OUTN-IBIAS     10.739       9.366        6.8, 13.0
-OUTP-VCM, OUTN-VCM         0.799        0.798        0.08, 3.59
+OUTP-IBIAS, OUTN-IBIAS     11.128       12.841       6.8, 13.0
+OUTP-VCM, OUTN-VCM         0.620        0.619        0.08, 3.59
 =========================  ===========  ===========  =====================
 
 What is left of xp/xn and OUTP/OUTN comes from the nets without a twin (tail,
@@ -191,13 +192,14 @@ Results
 
 ``make layout`` gave zero DRC errors in Magic's full rules and in the kit's
 KLayout deck for the present drawing, and netgen reported that the circuits
-match uniquely (173 MOS fingers, 11 MIM capacitors and 2 resistors). Magic's
-netlist holds 320 wiring capacitors, 685.6 fF in all.
+match uniquely (184 MOS fingers, 11 MIM capacitors and 2 resistors). Magic's
+netlist holds 320 wiring capacitors, 717.3 fF in all.
 
 =========================================================  ==========
 Figure                                                      Value
 =========================================================  ==========
-area (46.00 x 155.27 um)                                    7142 um^2
+area (52.22 x 152.91 um)                                    7985 um^2
+area before the slew and noise resize (commit 79e30a1)      7142 um^2
 area of the first mirrored drawing (commit a6fccf3)         6278 um^2
 area of the first drawing                                   13028 um^2
 residue testbench at tt on the extracted core, teff_db      114.7 dB
@@ -226,4 +228,4 @@ opamp_cmfb_sign patches the schematic and the layout script together and puts
 the first-stage load gates on vctl. It applies to a clean copy, and ``make
 extracted`` succeeds under it, with the merged load groups gated by vctl. Its
 vctl spines then run through the load rows, and the script draws that core
-with a corridor of 13.4 um (50.8 um wide).
+at the same 52.2 um width.

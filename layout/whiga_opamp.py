@@ -6,13 +6,13 @@ import gdstk
 # device sizes as in spice/whiga_opamp.spice: MOS W, L (um) and fingers; MIM W, L; resistor W, L.
 # The N half mirrors the P half, so the N-side instances are not listed.
 SIZES = {
-    "XMPB": (14.5, 1, 2), "XMPT": (58, 1, 8), "XMPO1": (116, 1, 16), "XMPO2": (116, 1, 16),
+    "XMPB": (14.5, 1, 2), "XMPT": (58, 1, 8), "XMPO1": (145, 1, 20), "XMPO2": (145, 1, 20),
     "XMP1": (37.2, 0.5, 8), "XMP2": (37.2, 0.5, 8),
-    "XMN1A": (1.12, 1, 1), "XMN1B": (1.12, 1, 1), "XMN2A": (1.12, 1, 1), "XMN2B": (1.12, 1, 1),
-    "XMPC": (14.5, 1, 2), "XMNC": (1.12, 1, 1),
+    "XMN1A": (0.8, 1.4, 1), "XMN1B": (0.8, 1.4, 1), "XMN2A": (0.8, 1.4, 1), "XMN2B": (0.8, 1.4, 1),
+    "XMPC": (14.5, 1, 2), "XMNC": (0.8, 1.4, 1),
     "XTRP1": (0.5, 0.15, 1), "XTRP2": (1, 0.35, 1), "XTRP3": (0.5, 0.15, 1), "XTRP4": (1, 0.35, 1),
     "XTCP1": (0.5, 0.15, 1), "XTCP2": (1, 0.35, 1), "XTCP3": (0.5, 0.15, 1), "XTCP4": (1, 0.35, 1),
-    "XMPR": (7.25, 1, 1), "XMPI": (9.3, 0.5, 2), "XMRB": (1.48, 0.5, 1),
+    "XMPR": (14.5, 1, 2), "XMPI": (18.6, 0.5, 4), "XMRB": (2.96, 0.5, 2),
     "XMAP": (7.4, 0.5, 5), "XMBP": (7.4, 0.5, 5), "XMCP": (7.4, 0.5, 5),
     "XSAP": (1, 0.15, 1), "XDAP": (0.5, 0.15, 1), "XSBP": (1, 0.15, 1), "XRBP": (1, 0.15, 1),
     "XDBP": (0.5, 0.15, 1), "XSCP": (1, 0.15, 1), "XRCP": (1, 0.15, 1), "XSR": (1, 0.15, 1),
@@ -562,10 +562,12 @@ def band(left, centre, pmos=False, crossings=(), wing=()):
 def load_mirror_rows():
     """PMOS mirrors on IBIAS in two rows: the output pairs in common centroid, the tail and the bias devices"""
     _, _, outputs = finger("XMPO1")
-    assert finger("XMPO2")[2] == outputs and outputs % 8 == 0, "XMPO1 and XMPO2 are drawn in drain-sharing pairs, a multiple of 8 fingers"
-    pairs = outputs // 8
-    pattern = "ABBA" * (pairs // 2) + "AB" * (pairs % 2)
-    patterns = [pattern, pattern if pairs % 2 == 0 else pattern.translate(str.maketrans("AB", "BA"))]
+    assert finger("XMPO2")[2] == outputs and outputs % 4 == 0, "XMPO1 and XMPO2 are drawn in drain-sharing pairs, a multiple of 4 fingers"
+    # drain-sharing pairs of each device in one half; the second row takes the first's odd pair with
+    # the devices swapped, so both rows together hold as many of each
+    pairs = outputs // 4
+    pattern = "ABBA" * (pairs // 4) + ("", "A", "AB", "ABA")[pairs % 4]
+    patterns = [pattern, pattern if pairs % 4 == 0 else pattern.translate(str.maketrans("AB", "BA"))]
     drains = {"A": "OUTP", "B": "OUTN", "T": "tail"}
 
     # twinless devices: half the fingers each side, the tail pairs shared by both rows, odd leftovers
@@ -695,8 +697,8 @@ def straddle_from_axis(strips, gates, devices):
 
 
 def second_stage_row():
-    """MA, MB and MC of the P side in one diffusion, the replica at its inner end; the N side mirrors
-    it with a dummy in the replica's place"""
+    """MA, MB and MC of the P side in one diffusion, a replica finger at its inner end; the N side
+    mirrors it with the replica's second finger"""
     counts = {symbol: SECOND_STAGE.count(symbol) for symbol in "ABC"}
     assert all(counts[s] == finger(d)[2] for s, d in zip("ABC", ("XMAP", "XMBP", "XMCP")))
     gate = {"A": "gap", "B": "gbp", "C": "gcp"}
@@ -708,8 +710,7 @@ def second_stage_row():
         else:
             gates.append(gate[symbol])
             strips.append("OUTP" if strips[-1] == "VSSA" else "VSSA")
-    array = fet(strips + ["vb3"], gates + ["vb3"], ("XMAP", "XMBP", "XMCP", "XMRB"), lvt=True,
-                right={"vb3": "VSSA"})
+    array = fet(strips + ["vb3"], gates + ["vb3"], ("XMAP", "XMBP", "XMCP", "XMRB"), lvt=True)
     return band([tap("VSSA", array["w"]), array], tap("VSSA", array["w"]))
 
 

@@ -15,7 +15,7 @@ CORNERS = {
     "ss_cold": ("ss", 1.62, -40.0),
     "ff_hot": ("ff", 1.98, 85.0),
 }
-LENGTHS = [0.15, 0.25, 0.35, 0.5, 1.0, 2.0]
+LENGTHS = [0.15, 0.25, 0.35, 0.5, 1.0, 1.4, 2.0]
 WIDTH = 5.0
 DEVICES = ["nfet_01v8", "nfet_01v8_lvt", "pfet_01v8"]
 COLUMNS = ["vgs", "id", "gm", "gds", "vdsat", "vth", "cgg"]

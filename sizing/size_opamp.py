@@ -14,18 +14,18 @@ DEVICES = [
     ("XMP1/XMP2", "pfet_01v8", 0.5, 15, 20e-6, 1, "input pair, gm1 300 uS"),
     ("XMPB", "pfet_01v8", 1.0, 12, 10e-6, 1, "IBIAS diode, mirror unit"),
     ("XMPT", "pfet_01v8", 1.0, 12, 40e-6, 1, "tail, 4 x IBIAS"),
-    ("XMPO1/XMPO2", "pfet_01v8", 1.0, 12, 80e-6, 1, "output loads, 8 x IBIAS for MA + MB + MC at their VDS"),
-    ("XMPR", "pfet_01v8", 1.0, 12, 5e-6, 1, "replica feed"),
+    ("XMPO1/XMPO2", "pfet_01v8", 1.0, 12, 100e-6, 1, "output loads, 10 x IBIAS: MB and MC leave 50 uA to slew"),
+    ("XMPR", "pfet_01v8", 1.0, 12, 10e-6, 1, "replica feed"),
     ("XMPC", "pfet_01v8", 1.0, 12, 10e-6, 1, "CMFB inverting stage, gate on vctl"),
-    ("XMPI", "pfet_01v8", 0.5, 15, 5e-6, 1, "replica input device at VCMI"),
-    ("XMN1x/XMN2x", "nfet_01v8", 1.0, 7, 20e-6, 2, "first-stage loads, low gm/ID for their noise"),
-    ("XMNC", "nfet_01v8", 1.0, 7, 10e-6, 1, "CMFB diode"),
+    ("XMPI", "pfet_01v8", 0.5, 15, 10e-6, 1, "replica input device at VCMI"),
+    ("XMN1x/XMN2x", "nfet_01v8", 1.4, 5, 20e-6, 2, "first-stage loads, low gm/ID for their noise"),
+    ("XMNC", "nfet_01v8", 1.4, 5, 10e-6, 1, "CMFB diode"),
     ("XMAx/XMBx/XMCx", "nfet_01v8_lvt", 0.5, 15, 25e-6, 5, "second stage, one of three per side"),
-    ("XMRB", "nfet_01v8_lvt", 0.5, 15, 5e-6, 1, "VB3 replica, one unit of MA"),
+    ("XMRB", "nfet_01v8_lvt", 0.5, 15, 10e-6, 2, "VB3 replica, two units of MA"),
 ]
 
-BUDGET = {"tail": 40e-6, "second stage": 160e-6, "IBIAS diode": 10e-6,
-          "replica": 5e-6, "CMFB stage": 10e-6}
+BUDGET = {"tail": 40e-6, "second stage": 200e-6, "IBIAS diode": 10e-6,
+          "replica": 10e-6, "CMFB stage": 10e-6}
 
 
 def load(folder, device, corner, length):

@@ -6,10 +6,11 @@ XMPB IBIAS IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=14.5 L=1 ad=4.205 as=4.205 
 * 14.5/1: gm/ID 12 at 10 uA, unit of every PMOS mirror
 XMPT tail IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=58 L=1 ad=16.82 as=16.82 pd=116.6 ps=116.6
 * 58/1: tail 4 x IBIAS, 38 uA at tt
-XMPO1 OUTP IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=116 L=1 ad=33.64 as=33.64 pd=232.58 ps=232.58
-* 116/1: 8 x IBIAS, 80 uA, carries MA + MB + MC at their output VDS
-XMPO2 OUTN IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=116 L=1 ad=33.64 as=33.64 pd=232.58 ps=232.58
-* 116/1: as XMPO1
+XMPO1 OUTP IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=145 L=1 ad=42.05 as=42.05 pd=290.58 ps=290.58
+* 145/1: 10 x IBIAS, 100 uA. With MA cut off in a large step, the rising output slews on
+* what MB and MC leave of it, 27 uA at ss_cold against 10 uA at 8 x IBIAS
+XMPO2 OUTN IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=145 L=1 ad=42.05 as=42.05 pd=290.58 ps=290.58
+* 145/1: as XMPO1
 
 * input pair
 XMP1 xp INP tail tail sky130_fd_pr__pfet_01v8 W=37.2 L=0.5 ad=10.79 as=10.79 pd=74.98 ps=74.98
@@ -18,20 +19,22 @@ XMP2 xn INN tail tail sky130_fd_pr__pfet_01v8 W=37.2 L=0.5 ad=10.79 as=10.79 pd=
 * 37.2/0.5: as XMP1
 
 * first-stage loads, gates from the common-mode stage
-XMN1A xp ncm VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.12 L=1 ad=0.325 as=0.325 pd=2.82 ps=2.82
-XMN1B xp ncm VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.12 L=1 ad=0.325 as=0.325 pd=2.82 ps=2.82
-* 2 x 1.12/1: 19 uA at gm/ID 7 at tt, a low noise factor, units of XMNC
-XMN2A xn ncm VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.12 L=1 ad=0.325 as=0.325 pd=2.82 ps=2.82
-XMN2B xn ncm VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.12 L=1 ad=0.325 as=0.325 pd=2.82 ps=2.82
-* 2 x 1.12/1: as XMN1A, XMN1B
+XMN1A xp ncm VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.8 L=1.4 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMN1B xp ncm VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.8 L=1.4 ad=0.232 as=0.232 pd=2.18 ps=2.18
+* 2 x 0.8/1.4: 19 uA at gm/ID 5 at tt, units of XMNC. Their flicker set most of the held
+* noise's 1/f part at 1.12/1 (gm/ID 7); the same gate area at lower gm/ID halves it and
+* leaves the ncm node's capacitance as it was
+XMN2A xn ncm VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.8 L=1.4 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMN2B xn ncm VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.8 L=1.4 ad=0.232 as=0.232 pd=2.18 ps=2.18
+* 2 x 0.8/1.4: as XMN1A, XMN1B
 
 * common-mode inverting stage
 * The SC node vctl drives a PMOS whose current the loads mirror. Driving the
 * NMOS load gates straight from the SC node would close a positive loop.
 XMPC ncm vctl VDDA VDDA sky130_fd_pr__pfet_01v8 W=14.5 L=1 ad=4.205 as=4.205 pd=29.58 ps=29.58
 * 14.5/1: 9.8 uA at tt when vctl sits at V(IBIAS)
-XMNC ncm ncm VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.12 L=1 ad=0.325 as=0.325 pd=2.82 ps=2.82
-* 1.12/1: one load unit, so each load carries 2 x I(XMPC)
+XMNC ncm ncm VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.8 L=1.4 ad=0.232 as=0.232 pd=2.18 ps=2.18
+* 0.8/1.4: one load unit, so each load carries 2 x I(XMPC)
 
 * switched-capacitor common-mode sense
 XCMP vctl OUTP sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 MF=1
@@ -86,12 +89,12 @@ XTCN4 csr phi2_b vctl VDDA sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.2
 * 1/0.35: as XTRP2
 
 * VB3 replica
-XMPR rs IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=7.25 L=1 ad=2.103 as=2.103 pd=15.08 ps=15.08
-* 7.25/1: 5 uA
-XMPI vb3 VCMI rs rs sky130_fd_pr__pfet_01v8 W=9.3 L=0.5 ad=2.697 as=2.697 pd=19.18 ps=19.18
-* 9.3/0.5: half the input device, same headroom as the input pair
-XMRB vb3 vb3 VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=1.48 L=0.5 ad=0.429 as=0.429 pd=3.54 ps=3.54
-* 1.48/0.5: one unit of MA at 5 uA
+XMPR rs IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=14.5 L=1 ad=4.205 as=4.205 pd=29.58 ps=29.58
+* 14.5/1: 10 uA, two fingers, so the replica's mismatch moves MB's and MC's standing current less
+XMPI vb3 VCMI rs rs sky130_fd_pr__pfet_01v8 W=18.6 L=0.5 ad=5.394 as=5.394 pd=38.18 ps=38.18
+* 18.6/0.5: half the input device at half its current, same headroom as the input pair
+XMRB vb3 vb3 VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=2.96 L=0.5 nf=2 ad=0.429 as=0.858 pd=3.54 ps=7.08
+* 2 x 1.48/0.5: two units of MA at 5 uA each, one in each half of the drawn row
 
 * second stage, five 1.48/0.5 fingers a device
 * LVT current density depends on finger width, so MA, MB, MC and the VB3
@@ -99,7 +102,7 @@ XMRB vb3 vb3 VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=1.48 L=0.5 ad=0.429 as=0.42
 * replica at tt.
 
 XMAP OUTP gap VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=7.4 L=0.5 nf=5 ad=1.29 as=1.29 pd=6.2 ps=6.2
-* 7.4/0.5, five fingers: 25 uA at gm/ID 15, LVT keeps vX low enough for the NMOS switches at ss_cold
+* 7.4/0.5, five fingers: 50 uA, what MB and MC leave of XMPO; LVT keeps vX low enough for the NMOS switches at ss_cold
 XMBP OUTP gbp VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=7.4 L=0.5 nf=5 ad=1.29 as=1.29 pd=6.2 ps=6.2
 * 7.4/0.5, five fingers: MB, matched to MA
 XMCP OUTP gcp VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=7.4 L=0.5 nf=5 ad=1.29 as=1.29 pd=6.2 ps=6.2
@@ -121,14 +124,14 @@ XDSN1 OUTN VSSA VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=1.48 L=0.5 ad=0.429 as=0
 XDSN2 OUTN VSSA VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=1.48 L=0.5 ad=0.429 as=0.429 pd=3.54 ps=3.54
 XDSN3 OUTN VSSA VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=1.48 L=0.5 ad=0.429 as=0.429 pd=3.54 ps=3.54
 * 1.48/0.5: as XDSP1 to XDSP3
-XDLP1 xp VSSA VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.12 L=1 ad=0.325 as=0.325 pd=2.82 ps=2.82
-XDLP2 xp VSSA VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.12 L=1 ad=0.325 as=0.325 pd=2.82 ps=2.82
-* 1.12/1: end dummies of the load rows on xp
-XDLN1 xn VSSA VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.12 L=1 ad=0.325 as=0.325 pd=2.82 ps=2.82
-XDLN2 xn VSSA VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.12 L=1 ad=0.325 as=0.325 pd=2.82 ps=2.82
-* 1.12/1: as XDLP1, XDLP2
-XDLC ncm VSSA VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.12 L=1 ad=0.325 as=0.325 pd=2.82 ps=2.82
-* 1.12/1: dummy beside XMNC on its drain
+XDLP1 xp VSSA VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.8 L=1.4 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XDLP2 xp VSSA VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.8 L=1.4 ad=0.232 as=0.232 pd=2.18 ps=2.18
+* 0.8/1.4: end dummies of the load rows on xp
+XDLN1 xn VSSA VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.8 L=1.4 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XDLN2 xn VSSA VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.8 L=1.4 ad=0.232 as=0.232 pd=2.18 ps=2.18
+* 0.8/1.4: as XDLP1, XDLP2
+XDLC ncm VSSA VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.8 L=1.4 ad=0.232 as=0.232 pd=2.18 ps=2.18
+* 0.8/1.4: dummy beside XMNC on its drain
 
 * interstage switches, positive side
 XSAP xp phia gap VSSA sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

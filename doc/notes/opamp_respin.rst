@@ -97,3 +97,9 @@ refer to about 214 uV at the input at 85 C, which leaves about 129 uV for the
 op-amp against 250 uV. Raising Cc and gm1 together reaches only the first
 stage's share, so the stretch row on noise stays missed with the best figure
 of attempt 3 at ff_hot.
+
+That listing integrated a bottom plate of the next stage, not the charge that
+it holds. On the held charge the next stage's switches give 6.9% of the
+noise power at ff_hot, not 45%, and the first-stage loads 36%, half of it
+flicker (doc/notes/noise_held_charge.rst). The stretch row was later met by
+quieter loads at the same gate area.
