@@ -151,3 +151,87 @@ def test_post_script_fails_on_a_missing_column(tmp_path, column, garbled):
     assert result.returncode != 0
     assert result.stdout == ""
     assert column in result.stderr
+
+
+# the worst-step testbench: the wake input, six inputs, the wake input again
+SHORT_STEADY = [-425 * synthetic.LSB_V, 338 * synthetic.LSB_V, -486 * synthetic.LSB_V,
+                425 * synthetic.LSB_V, -338 * synthetic.LSB_V, 486 * synthetic.LSB_V]
+
+
+def short_inputs():
+    return [WAKE_INPUT] + SHORT_STEADY + [WAKE_INPUT]
+
+
+def short_ideal_codes():
+    return [synthetic.ideal_code(value) for value in short_inputs()]
+
+
+@pytest.mark.parametrize("first, second", [(2, -3), (-3, 2)])
+def test_short_run_worst_error_in_either_order(tmp_path, first, second):
+    codes = short_ideal_codes()
+    codes[1] += first
+    codes[4] += second
+    codes[-1] += 1
+    synthetic.convert_run(tmp_path / "convert.txt", short_inputs(), codes)
+    figures, _, inputs, read_codes = analyse(tmp_path / "convert.txt", 8)
+    assert read_codes.tolist() == codes
+    assert inputs == pytest.approx(short_inputs(), abs=1e-12)
+    assert figures["code_error_lsb"] == pytest.approx(3.0, abs=1e-6)
+    assert figures["wake_error_lsb"] == 1
+
+
+def test_short_run_power_ends_at_the_last_steady_conversion(tmp_path):
+    # VDDA draws 0.5 mA until just after the seventh valid edge and 2 mA later
+    time = synthetic.convert_run(tmp_path / "convert.txt", short_inputs())
+    last_steady = synthetic.READY + 7 * synthetic.FRAME + 5e-9
+    energy = 1.8 * (0.5e-3 * np.minimum(time, last_steady) + 2e-3 * np.maximum(time - last_steady, 0.0))
+    names = (tmp_path / "convert.txt").read_text().splitlines()[0].split()
+    table = np.loadtxt(tmp_path / "convert.txt", skiprows=1)
+    table[:, names.index("energy_vdda")] = energy
+    synthetic.write_wrdata(tmp_path / "convert.txt", dict(zip(names, table.T)))
+    assert analyse(tmp_path / "convert.txt", 8)[0]["power_vdda_mw"] == pytest.approx(0.9, rel=1e-6)
+
+
+def test_short_run_read_as_the_full_testbench_fails(tmp_path):
+    synthetic.convert_run(tmp_path / "convert.txt", short_inputs())
+    with pytest.raises(MeasurementError, match="8 conversions, expected 18"):
+        analyse(tmp_path / "convert.txt")
+
+
+def test_short_run_with_a_conversion_missing_fails(tmp_path):
+    synthetic.convert_run(tmp_path / "convert.txt", short_inputs()[:7])
+    with pytest.raises(MeasurementError, match="7 conversions, expected 8"):
+        analyse(tmp_path / "convert.txt", 8)
+
+
+def test_too_few_conversions_asked_for_fails(tmp_path):
+    synthetic.convert_run(tmp_path / "convert.txt", short_inputs()[:4])
+    with pytest.raises(MeasurementError, match="at least 5"):
+        analyse(tmp_path / "convert.txt", 4)
+
+
+def short_post(folder, *arguments):
+    return subprocess.run([sys.executable, "-m", "whiga.convert", *arguments], capture_output=True,
+                          text=True, cwd=Path(__file__).parents[1], env={"SIGNOFF_DIR": str(folder)})
+
+
+def test_post_script_takes_the_number_of_conversions(tmp_path):
+    codes = short_ideal_codes()
+    codes[2] -= 2
+    synthetic.convert_run(tmp_path / "convert.txt", short_inputs(), codes)
+    result = short_post(tmp_path, "--conversions", "8")
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["code_error_lsb"]) == pytest.approx(2.0, abs=1e-3)
+    assert float(figures["wake_error_lsb"]) == 0
+    assert "conversion  8" in result.stderr
+
+
+@pytest.mark.parametrize("arguments", [["--conversions", "eight"], ["--conversions"],
+                                       ["--conversions", "18"], ["--conversions", "4"]])
+def test_post_script_fails_on_a_wrong_number_of_conversions(tmp_path, arguments):
+    synthetic.convert_run(tmp_path / "convert.txt", short_inputs())
+    result = short_post(tmp_path, *arguments)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "conversions" in result.stderr

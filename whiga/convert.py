@@ -1,5 +1,6 @@
 """Codes, wake error and power from the convert bench (convert.txt)."""
 
+import argparse
 import os
 import sys
 
@@ -17,6 +18,8 @@ SOURCES = ["vdda", "vrefp", "vrefn", "vcm"]
 ENERGY = [f"energy_{source}" for source in SOURCES]
 COLUMNS = ["vind", "s1_phi1e", "valid"] + CODE_BITS + ENERGY + ["vdda"]
 CONVERSIONS = 18
+# the wake conversion, three steady ones for the fit, the wake input again
+FEWEST_CONVERSIONS = 5
 
 
 # stage 1 tracks the input across slots 9 and 0 in one phi1 of two or three
@@ -72,15 +75,17 @@ def source_powers_mw(data, start, stop):
     return shares, sum(abs(value) for value in shares.values())
 
 
-def analyse(path):
+def analyse(path, count=CONVERSIONS):
+    if count < FEWEST_CONVERSIONS:
+        raise MeasurementError(f"{count} conversions asked for, at least {FEWEST_CONVERSIONS} needed")
     data = read_wrdata(path, COLUMNS)
     times, inputs, codes = conversions(data)
-    if len(codes) != CONVERSIONS:
-        raise MeasurementError(f"{path}: {len(codes)} conversions, expected {CONVERSIONS}")
+    if len(codes) != count:
+        raise MeasurementError(f"{path}: {len(codes)} conversions, expected {count}")
 
-    # the wake conversion, 16 steady ones, the wake input again
-    steady = slice(1, CONVERSIONS - 1)
-    shares, total = source_powers_mw(data, times[0], times[CONVERSIONS - 2])
+    # the wake conversion, the steady ones, the wake input again
+    steady = slice(1, count - 1)
+    shares, total = source_powers_mw(data, times[0], times[count - 2])
     figures = {
         "code_error_lsb": largest_code_error(inputs[steady], codes[steady]),
         "wake_error_lsb": float(abs(int(codes[0]) - int(codes[-1]))),
@@ -91,13 +96,15 @@ def analyse(path):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
-    if not folder:
+    parser = argparse.ArgumentParser(prog="whiga.convert")
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--conversions", type=int, default=CONVERSIONS)
+    args = parser.parse_args(sys.argv[1:] if argv is None else argv)
+    if not args.folder:
         print("whiga.convert: no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     try:
-        figures, times, inputs, codes = analyse(os.path.join(folder, "convert.txt"))
+        figures, times, inputs, codes = analyse(os.path.join(args.folder, "convert.txt"), args.conversions)
     except MeasurementError as error:
         print(f"whiga.convert: {error}", file=sys.stderr)
         return 1
