@@ -136,7 +136,7 @@ def test_margins_are_signed_inside_positive(written):
     _, text = written
     assert row(text, "16 DC inputs, largest error after a two-point endpoint fit")[5] == "+1.5314"
     assert row(text, "effective loop gain with two iterations")[5] == "+46.8"
-    assert row(text, "input-referred noise, an estimate from .noise (stretch)")[5] == "-72.53"
+    assert row(text, "input-referred noise, an estimate from .noise (stretch)")[5] == "-16.2"
     assert row(text, "failures of the logic bench")[5] == "0"
 
 
@@ -168,10 +168,48 @@ def test_figures_of_the_run_folders(written):
     assert row(text, "published design") == ["published design", "30", "54", "81"]
     assert "| ss_cold | 55.6 | 83.1 | 106.8 |" in text
     assert "| ss_cold | 70.3 | 72.0 | 76.3 | 55.9 |" in text
-    assert "| ss_cold | 323 | 103 | 300 |" in text
     assert "| VDDA | 0.9 | 500.0 |" in text
     assert "| VREFN | -0.006 | -10.0 |" in text
     assert "| VINP and VINN | 9.3 |" in text
+
+
+def section(text, title):
+    start = text.index(f"### {title}\n")
+    end = text.find("\n#", start + 1)
+    return text[start:end if end >= 0 else None]
+
+
+def test_rows_of_the_new_benches_in_the_table(written):
+    _, text = written
+    mismatch = row(text, "phiA settled to 1 mV after the opposite 0.5 V residue, "
+                         "fixed-seed mismatch samples")
+    assert mismatch[1:] == ["at most 125", "ns", "78.41", "ss_cold sample 3", "+46.59", "schematic",
+                            "met on the schematic"]
+    assert row(text, "phiA settled to 1 mV after the opposite 0.5 V residue, "
+                     "worst of both signs")[3:6] == ["68.21", "ss_cold", "+56.79"]
+    assert row(text, "held residue noise to 1 THz against 100 GHz")[3:6] == ["0.132", "ss_cold",
+                                                                           "+0.868"]
+    assert "fixed-seed mismatch samples at ss_cold:" in text
+
+
+def test_noise_of_the_held_charge(written):
+    _, text = written
+    noise = section(text, "Noise estimate")
+    assert "an estimate from .noise" in noise
+    assert "| Corner | Input-referred (uV rms) | First sample's kT/C (uV rms) | " in noise
+    assert "| tt | 220.5 | 117.6 | 312.4 | 101.7 |" in noise
+    assert "| ss_cold | 266.2 | 103.7 | 378.9 | 237.4 |" in noise
+    assert "1/4 + 1/16 + ... + 1/4^8 (0.333)" in noise
+    assert "(1/4 + 1/16 + 1/64 + 1/256)^2 (0.551)" in noise
+    assert "sampled_out" not in noise
+
+
+def test_settling_of_the_worst_step(written):
+    _, text = written
+    slew = section(text, "Settling of the worst step")
+    assert "| tt | 26.4 | 0.6 |" in slew
+    assert "| ss_cold | 68.2 | 38.5 |" in slew
+    assert "| ss_cold, 3 mismatch samples | 59.4 to 78.4 | 19.8 to 41.1 |" in slew
 
 
 def test_offset_of_each_convert_run(written):
@@ -213,6 +251,18 @@ def remove_line(path, start):
 
 
 SPEC = RUN / "spec"
+
+
+def former_noise_run(root, keep_post):
+    """A noise run folder as the bench left it before it integrated the held charge."""
+    folder = root / SPEC / "noise/tt"
+    shutil.copy(CASE / "former_noise" / "run.log", folder / "run.log")
+    if keep_post:
+        (folder / "post.log").write_text("")
+    else:
+        (folder / "post.log").unlink()
+
+
 GARBLED = {
     "no report": (lambda root: (root / RUN / "report.json").unlink(), "no sign-off run"),
     "report not JSON": (lambda root: (root / RUN / "report.json").write_text("{"), "report.json"),
@@ -240,8 +290,24 @@ GARBLED = {
                        "no figure t1_db"),
     "figure printed twice": (lambda root: replace(root / SPEC / "loop/tt/run.log", "cpu_s = 49",
                                                   "pm_b_deg = 80.1"), "different values"),
-    "figure not finite": (lambda root: replace(root / SPEC / "noise/tt/run.log", "= 117.398", "= nan"),
-                          "not finite"),
+    "figure not finite": (lambda root: replace(root / SPEC / "noise/tt/post.log", "ktc_uv = 117.6",
+                                               "ktc_uv = nan"), "not finite"),
+    "noise figure missing": (lambda root: remove_line(root / SPEC / "noise/ss_cold/post.log",
+                                                      "held_flicker_uv"),
+                             "no figure held_flicker_uv"),
+    "noise post log missing": (lambda root: (root / SPEC / "noise/tt/post.log").unlink(),
+                               "cannot read .*noise/tt/post.log"),
+    "former noise bench": (lambda root: former_noise_run(root, keep_post=False),
+                           "former noise testbench .*sampled_out_uv"),
+    "former noise bench, empty post log": (lambda root: former_noise_run(root, keep_post=True),
+                                           "former noise testbench .*sampled_out_uv"),
+    "slew figure not finite": (lambda root: replace(root / SPEC / "slew/ss_cold/post.log",
+                                                    "overshoot_mv = 38.48", "overshoot_mv = inf"),
+                               "not finite"),
+    "slew figure garbled": (lambda root: replace(root / SPEC / "slew/ss_cold_sample_3/post.log",
+                                                 "= 78.41", "= 78.4l"), "not a number"),
+    "slew sample missing": (lambda root: shutil.rmtree(root / SPEC / "slew/ss_cold_sample_2"),
+                            "cannot read .*ss_cold_sample_2"),
     "corner missing": (lambda root: shutil.rmtree(root / SPEC / "loop/ss_cold"), "cannot read"),
     "convert run garbled": (lambda root: replace(root / SPEC / "convert/ss_cold/convert.txt", "e",
                                                  "x"), "convert run ss_cold"),

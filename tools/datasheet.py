@@ -14,6 +14,7 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 from whiga import MeasurementError, transfer
+from whiga.noise import FLICKER_FACTOR, WHITE_FACTOR
 
 RUN = "build/signoff/whiga"
 CONFIG = "signoff/whiga.toml"
@@ -31,7 +32,9 @@ PUBLISHED_DB = {"ta_db": 30.0, "t1_db": 54.0, "teff_db": 81.0}
 
 ITERATIONS = ["ta_db", "t1_db", "teff_db"]
 MARGINS = ["pm_a_deg", "pm_b_deg", "pm_c_deg", "cm_pm_deg"]
-NOISE = ["input_noise_uv", "ktc_uv", "sampled_out_uv"]
+NOISE = ["input_noise_uv", "ktc_uv", "held_uv", "held_flicker_uv"]
+SLEW = ["phia_settle_ns", "phia_overshoot_mv"]
+SLEW_FIGURE = "slew.phia_settle_ns"
 SOURCES = ["vdda", "vrefp", "vrefn", "vcm"]
 PD_SHARES = ["idd_na", "vdda_na", "references_na", "inputs_na"]
 
@@ -42,6 +45,12 @@ TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 BENCH_SOURCE = {"model": "model", "logic": "RTL", "flow": "flow"}
 NETLIST_SOURCE = {"schematic": "schematic", "extracted": "extracted layout"}
+
+# corner of the mismatch samples of a row that names none
+TYPICAL = "tt"
+
+# printed by the noise testbench before it integrated the held charge
+FORMER_NOISE = re.compile(r"^\s*sampled_out_uv\s*=", re.M)
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
@@ -295,6 +304,36 @@ def convert_runs(run, corners):
     return corners + samples
 
 
+def sampled_corners(config, figure=None):
+    """{corner: samples} of the rows with mismatch samples, in the order of the corners."""
+    counts = {}
+    for spec in config["spec"]:
+        if spec.get("samples") and figure in (None, spec["figure"]):
+            for corner in spec.get("corners", [TYPICAL]):
+                counts[corner] = max(counts.get(corner, 0), int(spec["samples"]))
+    order = [corner["name"] for corner in config["corner"]]
+    unknown = sorted(set(counts) - set(order))
+    if unknown:
+        raise DatasheetError(f"mismatch samples at {', '.join(unknown)}, which is not a corner")
+    return {corner: counts[corner] for corner in order if corner in counts}
+
+
+def noise_figures(folder):
+    """The held-charge figures that the noise post script printed."""
+    try:
+        return read_figures(folder / "post.log", NOISE)
+    except DatasheetError as error:
+        try:
+            former = FORMER_NOISE.search((folder / "run.log").read_text())
+        except OSError:
+            former = None
+        if former:
+            raise DatasheetError(
+                f"{folder} holds a run of the former noise testbench (sampled_out_uv in run.log, "
+                "no held-charge figures in post.log); run signoff again") from error
+        raise
+
+
 def corner_figures(run, config):
     run = Path(run) / "spec"
     corners = [corner["name"] for corner in config["corner"]]
@@ -302,8 +341,17 @@ def corner_figures(run, config):
         "corners": corners,
         "residue": {c: read_figures(run / "residue" / c / "post.log", ITERATIONS) for c in corners},
         "loop": {c: read_figures(run / "loop" / c / "run.log", MARGINS) for c in corners},
-        "noise": {c: read_figures(run / "noise" / c / "run.log", NOISE) for c in corners},
+        "noise": {c: noise_figures(run / "noise" / c) for c in corners},
+        "slew": {c: read_figures(run / "slew" / c / "post.log", SLEW) for c in corners},
     }
+
+    samples = sampled_corners(config, SLEW_FIGURE)
+    if not samples:
+        raise DatasheetError(f"no row judges {SLEW_FIGURE} over mismatch samples")
+    figures["slew_samples"] = {
+        corner: [read_figures(run / "slew" / f"{corner}_sample_{index}" / "post.log", SLEW)
+                 for index in range(1, count + 1)]
+        for corner, count in samples.items()}
 
     figures["transfer"] = {}
     for name in convert_runs(run.parent, corners):
@@ -446,6 +494,11 @@ def check_pins(adc_ports, ctrl_ports):
 def signed(value, places, plus="+"):
     text = f"{value:{plus}.{places}f}"
     return text.lstrip("+-") if float(text) == 0 else text
+
+
+def span(runs, key):
+    values = [run[key] for run in runs]
+    return f"{min(values):.1f} to {max(values):.1f}"
 
 
 def markdown_table(header, rows):
@@ -592,8 +645,10 @@ def render(config, rows, figures, origin, plots, relative):
         "conversion or not, so both stages keep refreshing their common-mode feedback.\n")
 
     add("## Results\n")
-    add("The rows of the specification are judged at these corners, and some of them also "
-        "over fixed-seed mismatch samples at tt:\n")
+    sampled = list(sampled_corners(config))
+    add("The rows of the specification are judged at these corners"
+        + (f", and some of them also over fixed-seed mismatch samples at {' and '.join(sampled)}"
+           if sampled else "") + ":\n")
     add(markdown_table(["Corner", "Process", "VDDA (V)", "Temperature (C)", "Resistors and capacitors"],
                        [(corner["name"], corner.get("process", ""), f"{corner['vdd']:g}",
                          f"{corner['temp']:g}", corner.get("res", "typical"))
@@ -647,18 +702,46 @@ def render(config, rows, figures, origin, plots, relative):
              "Phase margin of each sub-phase and of the common-mode loop at each corner",
              "make datasheet") + "\n")
 
+    add("### Settling of the worst step\n")
+    add("The slew testbench amplifies a 0.5 V residue as +v, -v and +v after the wake, so the "
+        "second and third amplifications each start while the next stage still holds the "
+        "opposite residue. At ss_cold the input pair is overdriven in this step, MA of the side "
+        "whose output rises cuts off, and that output slews on the current of its PMOS output "
+        "load less those of MB and MC. The settling time runs from the start of phiA (187.5 ns) "
+        "until vO stays within 1 mV of its value at the end of phiA. The overshoot is the "
+        "largest excursion of vO past that value in the direction of the step. Both are the "
+        "worse of the two amplifications, and the mismatch samples are given as a range.\n")
+    slew_rows = [(corner, f"{figures['slew'][corner]['phia_settle_ns']:.1f}",
+                  f"{figures['slew'][corner]['phia_overshoot_mv']:.1f}") for corner in corners]
+    for corner, samples in figures["slew_samples"].items():
+        slew_rows.append((f"{corner}, {len(samples)} mismatch samples",
+                          *(span(samples, key) for key in SLEW)))
+    add(markdown_table(["Run", "phiA settled to 1 mV (ns)", "Overshoot (mV)"], slew_rows) + "\n")
+
     add("### Noise estimate\n")
     add("These figures are an estimate from .noise, because ngspice has no periodic noise "
-        "analysis. The op-amp and the switch resistances of its phi2 network are taken in the "
-        "phiC configuration and integrated on the next stage's sampling capacitors. The stage's "
-        "own sampled kT/C comes from 0.6 pF a side. The noise sampled by the next stage is "
-        "referred to the input by the stage gain of 2 and added in power to the kT/C.\n")
-    add(markdown_table(["Corner", "Input-referred (uV rms)", "kT/C (uV rms)",
-               "Op-amp and switches, input-referred (uV rms)"],
-              [(corner, f"{figures['noise'][corner]['input_noise_uv']:.0f}",
-                f"{figures['noise'][corner]['ktc_uv']:.0f}",
-                f"{figures['noise'][corner]['sampled_out_uv'] / 2:.0f}") for corner in corners])
-        + "\n")
+        "analysis. The noise testbench holds the stage at the end of phiC, and the next stage's "
+        "op-amp, in its own phi1, loads the next summing nodes. The next stage samples on its "
+        "bottom plates, so what it keeps when its phi1e opens is the charge on CS and CF. The "
+        "bench integrates that charge over CS + CF, which is the summing node less the mean of "
+        "the two bottom plates (p less n), from 1 kHz. This held residue noise includes the kT/C "
+        "of the next stage's sample. A sampling network of the same topology in the same run, "
+        "driven from a noiseless source, gives the first sample's kT/C, sqrt(2kT/0.6 pF) at the "
+        "corner's temperature. The rows of the results table for this known answer and for the "
+        "upper bound of the integration check the bench itself.\n")
+    add("Every residue adds the held noise once more, and residue k reaches the input divided "
+        "by 2^k. White noise is independent from residue to residue, so its power is scaled "
+        f"by 1/4 + 1/16 + ... + 1/4^8 ({WHITE_FACTOR:.3f}) over the eight residues. Flicker "
+        "noise of one op-amp is coherent within one 4 us conversion, and stage 1's op-amp makes "
+        "r1, r3, r5 and r7 while stage 2's makes r2, r4, r6 and r8. Flicker therefore adds in "
+        "amplitude within a stage and in power between the two, and its power is scaled by "
+        "(1/2 + 1/8 + 1/32 + 1/128)^2 + (1/4 + 1/16 + 1/64 + 1/256)^2 "
+        f"({FLICKER_FACTOR:.3f}). The input-referred figure is the root sum of squares of the "
+        "first sample's kT/C and both referred parts.\n")
+    add(markdown_table(["Corner", "Input-referred (uV rms)", "First sample's kT/C (uV rms)",
+                        "Held residue noise (uV rms)", "Flicker part of it (uV rms)"],
+                       [(corner, *(f"{figures['noise'][corner][key]:.1f}" for key in NOISE))
+                        for corner in corners]) + "\n")
 
     add("### Offset and gain error\n")
     add("Untrimmed offset and gain error come from the line through the codes of the lowest and "
@@ -723,17 +806,22 @@ CHANGES = [
     ("Op-amp",
      "Two stages, second stage three parallel common-source devices MA, MB, MC, VB3 from a "
      "replica of the first stage, triode MR with CM for compensation (section II-C)",
-     "PMOS input pair with NMOS loads, LVT NMOS MA, MB, MC of 7.4/0.5 um at 25 uA each, VB3 from "
-     "a replica branch into one unit of MA, MIM hold capacitors of 58 fF on the gates of MA and "
-     "200 fF on those of MB, 0.69 pF Miller capacitors with a 6.0 kOhm res_high_po nulling "
-     "resistor, vX reset in phiR and in the gaps between sub-phases, outputs shorted in phi1",
+     "PMOS input pair with NMOS loads of 0.8/1.4 um at gm/ID 5, PMOS output loads of 145/1 um "
+     "(10 x IBIAS, 100 uA a side at tt), LVT NMOS MA, MB, MC of 7.4/0.5 um with MB and MC "
+     "standing at 25 uA each, VB3 from a 10 uA replica branch into two units of MA, one in "
+     "each drawn half, MIM hold capacitors of 58 fF on the gates of MA and 200 fF on those of "
+     "MB, 0.69 pF Miller capacitors with a 6.0 kOhm res_high_po nulling resistor, vX reset in "
+     "phiR and in the gaps between sub-phases, outputs shorted in phi1",
      "With the summing nodes at VCMI = 0.2 V the PMOS pair keeps its tail in saturation at "
      "1.62 V and -40 C (Design review, case R3). LVT devices keep vX low enough for NMOS "
      "interstage switches there. VB3 and the first-stage common mode follow MA's current "
      "density (case R1). The triode MR spread 4.3 to 1 over the corners (case F2). Without the "
      "reset in the gaps the Miller capacitors let vX run off while no second-stage device is on "
      "it (case E3), and MB's larger capacitor keeps the charge of its switch from setting the "
-     "error after phiC (case E4)."),
+     "error after phiC (case E4). When MA cuts off in the worst step, a rising output slews on "
+     "what MB and MC leave of its output load's current (settling of the worst step above). "
+     "The first-stage loads keep the gate area of the former 1.12/1 um loads at gm/ID 7, so the "
+     "ncm pole of the common-mode loop stays where it was, and have half their flicker."),
     ("Common-mode loop",
      "Not shown (section II-C)",
      "Switched-capacitor CMFB sensing the outputs, refreshed to VCM in phi1 and connected in "
