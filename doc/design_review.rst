@@ -272,3 +272,48 @@ The drawn core, the model and the plan of the next work were read at commit c9a1
      - medium
      - 200 fF on vctl lowers the common-mode loop gain: 53.3 deg at that crossing on the schematic.
      - loop at every corner; make crossings (doc/crossings.rst)
+
+Review of the re-spun core and of the noise and slew plan
+---------------------------------------------------------
+
+The landed commit 79e30a1 was read with the noise testbench rerun with per-device contributions at ff_hot and tt, and with the residue and convert testbenches at ss_cold on mismatch seeds 1 and 5, all on copies. J2 and J5 came from a reading of the requirements and the plan's new sections. The cases below changed the testbenches, the op-amp or the plan, and none eased a requirement.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 34 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - The noise testbench integrated a bottom plate of the next stage, not the charge that it holds. On the extracted core at ff_hot the bottom plates read 539.0 uV and the held charge 378.7 uV, and the next stage's switches were 41.9% of the first and 6.9% of the second, so the 45% stated for them rested on the wrong quantity.
+     - high
+     - The testbench integrates the summing node less the mean of both bottom plates, p less n, with the next stage's op-amp on its summing node. A sampling network of the same topology reads sqrt(2kT/0.6 pF) within 0.07% at every corner, and the held figure moves by at most 0.14% from 100 GHz to 1 THz. doc/notes/noise_held_charge.rst.
+     - noise at every corner (project rows noise_known_answer and noise_bound, stretch row on noise); tests/test_noise.py
+   * - H2
+     - The referral counted only the first residue (S^2/4), and the model took the op-amp's noise from the bottom-plate figure (469.9 uV at tt against 317.9 uV held).
+     - medium
+     - Every residue is referred: white noise as S^2/3 over the eight residues, flicker as coherent within each op-amp's residues of one conversion, a factor of 0.55. The model takes the op-amp's share from the held figure less the kT/C in power.
+     - tests/test_noise.py (a factor of 2, the S^2/4 slip, the flicker factor); tests/test_model_bench.py; sndr and model rows
+   * - H3
+     - At ss_cold phiA was slewed with MA cut off on I(XMPO) - I(MB) - I(MC), 10.4 uA on the extracted core and 2.5 uA in one mismatch sample. The worst step settled at 116.0 ns nominal and at up to 184.9 ns in the samples, after about 220 mV of overshoot.
+     - high
+     - PMOS output loads of 10 x IBIAS and a VB3 replica of two units: 68.2 ns nominal and at most 78.4 ns over ten samples at ss_cold, 27.0 uA of rising slew current, for about 0.16 mW. MA still touches cut-off at ss_cold (0.23 uA nominal, 0.025 uA in the worst sample); keeping it on needed 12 x IBIAS and about 1.18 mW. doc/notes/opamp_slew_ss_cold.rst.
+     - slew at every corner and with ten samples at ss_cold (project rows slew_settle and slew_settle_mismatch); make slew-record; make convert-worst (doc/crossings.rst)
+   * - H4
+     - teff_drift at ss_cold read a real tail of 72 nV at the summing node, 1e-4 LSB.
+     - low
+     - None was needed for conversion. With the slew sizing the phiA error that phiB and phiC start from is smaller and the drift at ss_cold fell from 2.45 to under 1 dB.
+     - residue at every corner (project row teff_drift)
+   * - J2
+     - First-stage loads of four times the gate area, for their flicker, quadruple the capacitance of the ncm node. That sizing took the common-mode margin at ss_cold to 45.4 deg in the first re-spin attempt.
+     - medium
+     - The loads keep their gate area at 0.8/1.4 um and run at gm/ID 5, which halves their flicker and lowers their thermal noise. The common-mode margin is 54.8 deg at ss_cold and 49.1 deg at the crossing ss_lowrc_cold.
+     - loop at every corner (cm_phase_margin); make crossings (doc/crossings.rst)
+   * - J5
+     - One bottom plate is not the held charge: CS and CF of a side have their own switches, and one plate adds the loop mode of its two switches, about 128 uV differential at ff_hot.
+     - medium
+     - The held quantity takes the mean of both plates, as in H1.
+     - noise at every corner (project row noise_known_answer)
