@@ -305,7 +305,7 @@ The landed commit 79e30a1 was read with the noise testbench rerun with per-devic
    * - H4
      - teff_drift at ss_cold read a real tail of 72 nV at the summing node, 1e-4 LSB.
      - low
-     - None was needed for conversion. With the slew sizing the phiA error that phiB and phiC start from is smaller and the drift at ss_cold fell from 2.45 to under 1 dB.
+     - None was needed for conversion. With the slew sizing the phiA error that phiB and phiC start from is smaller and the drift at ss_cold fell from 2.45 to 0.42 dB (CI run of 449b75f), and to 0.35 to 0.75 dB in ten mismatch samples there.
      - residue at every corner (project row teff_drift)
    * - J2
      - First-stage loads of four times the gate area, for their flicker, quadruple the capacitance of the ncm node. That sizing took the common-mode margin at ss_cold to 45.4 deg in the first re-spin attempt.

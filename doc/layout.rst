@@ -202,17 +202,21 @@ area (52.22 x 152.91 um)                                    7985 um^2
 area before the slew and noise resize (commit 79e30a1)      7142 um^2
 area of the first mirrored drawing (commit a6fccf3)         6278 um^2
 area of the first drawing                                   13028 um^2
-residue testbench at tt on the extracted core, teff_db      114.7 dB
+residue testbench at tt on the extracted core, teff_db      106.1 dB
 =========================================================  ==========
 
-The residue run is ``signoff sim signoff/core.toml residue --corner tt
---samples 0`` (100 CPU-seconds). Its other figures were t1_db 86.15, ta_db
-54.85, teff_spread_db 0.5786 and teff_drift_db 0.09033. The first mirrored
-drawing gave 120.2 dB with the schematic of that time.
+The residue figure is the core configuration's run at tt in the clean-clone
+CI run of 449b75f (243 CPU-seconds with eight runs side by side). Its other
+figures were t1_db 82.07, ta_db 56.77, teff_spread_db 0.122 and teff_drift_db
+0.0932. Before the slew and noise resize the same testbench gave 114.7 dB, and
+the first mirrored drawing 120.2 dB with the schematic of that time.
 
-Against that drawing the resize adds 7.0 um of height, 6.1 um of it for the
-Miller capacitors and XCVC, and 3.7 um of width for XCVC in the sense capacitor
-row and XCHBP in the wing, 14% of area in all.
+Against the first mirrored drawing the re-spin added 7.0 um of height, 6.1 um
+of it for the Miller capacitors and XCVC, and 3.7 um of width for XCVC in the
+sense capacitor row and XCHBP in the wing, 14% of area in all. The slew and
+noise resize then added two fingers of each output load a half, which widen
+the PMOS mirror rows to 52.2 um, and the core came out 2.4 um lower, 12% more
+area in all.
 
 Faults
 ------

@@ -53,9 +53,8 @@ Result
 ------
 
 The worst step on the final core, from `make slew-record` (extracted core,
-slew testbench's circuit and stimulus) on the working tree before the
-commit that adds this note, against the same record on the core of commit
-79e30a1:
+slew testbench's circuit and stimulus) on the tree committed as 449b75f,
+against the same record on the core of commit 79e30a1:
 
 .. list-table::
    :header-rows: 1

@@ -4,7 +4,7 @@
 
 WHIGA is a fully differential 10-bit, 250 kS/s algorithmic ADC for SKY130 with 1.8 V devices, made for the readout channel of a duty-cycled sensor chip. It is powered down between bursts and converts correctly from 2 us after power-down release. Two identical stages pass the residue back and forth. Each has a 1.5-bit sub-converter and a residue amplifier with iterative gain enhancement as in "Iterative Gain Enhancement in an Algorithmic ADC" (section II). The second stage of its op-amp is three matched common-source devices MA, MB and MC, held in turn on the sub-phases phiA, phiB and phiC of the amplifying phase, and each later sub-phase corrects the error that the earlier ones left. There is no trim.
 
-The figures come from `signoff run signoff/whiga.toml`, whose report is dated 2026-12-21 21:09 UTC and gives the verdict OPEN. The run was read in the work tree at commit f442585, without uncommitted changes. The 30 source files that the run hashed match the tree.
+The figures come from `signoff run signoff/whiga.toml`, whose report is dated 2026-12-22 03:45 UTC and gives the verdict PASS. The run was read in the work tree at commit 449b75f, without uncommitted changes. The 41 source files that the run hashed match the tree.
 
 ## Characteristics
 
@@ -89,16 +89,16 @@ pd is asynchronous. pd = 1 resets the controller without the clock (pd_a = 1, ev
 
 | Source | Power-down current at ff_hot (nA) |
 |---|---|
-| VDDA | 32.2 |
-| VREFP, VREFN and VCM | 15.9 |
-| VINP and VINN | 9.8 |
-| All | 57.8 |
+| VDDA | 33.4 |
+| VREFP, VREFN and VCM | 16.4 |
+| VINP and VINN | 10.3 |
+| All | 60.1 |
 
 After pd falls it passes a two-flop synchroniser, and pd_a falls on the second rising clock edge. The bias reference restarts, and for 76 cycles both stages refresh their common-mode feedback every two cycles (phi1, then phi2 with DACZ, with PHIA held high). ready rises on the 78th rising clock edge after pd falls, 1925 to 1950 ns after it, and the first frame starts there. A start that comes earlier waits for ready, so the earliest conversion starts on ready. After ready the frames run continuously, conversion or not, so both stages keep refreshing their common-mode feedback.
 
 ## Results
 
-The rows of the specification are judged at these corners, and some of them also over fixed-seed mismatch samples at tt:
+The rows of the specification are judged at these corners, and some of them also over fixed-seed mismatch samples at tt and ss_cold:
 
 | Corner | Process | VDDA (V) | Temperature (C) | Resistors and capacitors |
 |---|---|---|---|---|
@@ -112,23 +112,23 @@ The table gives every row with its worst value over the corners and samples that
 
 | Row | Limit | Unit | Worst | At | Margin | Source | Status |
 |---|---|---|---|---|---|---|---|
-| 16 DC inputs, largest error after a two-point endpoint fit, typical corner | at most 2 | LSB | 0.4697 | tt | +1.5303 | schematic | met on the schematic |
-| 16 DC inputs, largest error after a two-point endpoint fit | at most 2 | LSB | 0.4697 | tt | +1.5303 | schematic | met on the schematic |
-| 16 DC inputs after a two-point endpoint fit, fixed-seed mismatch samples | at most 2 | LSB | 0.8709 | tt sample 3 | +1.1291 | schematic | met on the schematic |
-| effective loop gain of the residue amplifier with two iterations | at least 60 | dB | 105.8 | ff_hot | +45.8 | schematic | met on the schematic |
-| effective loop gain with two iterations, fixed-seed mismatch samples | at least 60 | dB | 112.1 | tt sample 9 | +52.1 | schematic | met on the schematic |
-| phase margin in the phiA feedback configuration | at least 55 | deg | 74.826 | ss_cold | +19.826 | schematic | met on the schematic |
-| phase margin in the phiB feedback configuration | at least 55 | deg | 67.311 | ss_cold | +12.311 | schematic | met on the schematic |
-| phase margin in the phiC feedback configuration | at least 55 | deg | 78.833 | ss_cold | +23.833 | schematic | met on the schematic |
-| phase margin of the common-mode feedback loop during phi2 | at least 45 | deg | 53.708 | ss_cold | +8.708 | schematic | met on the schematic |
+| 16 DC inputs, largest error after a two-point endpoint fit, typical corner | at most 2 | LSB | 0.4693 | tt | +1.5307 | schematic | met on the schematic |
+| 16 DC inputs, largest error after a two-point endpoint fit | at most 2 | LSB | 0.4711 | ff_hot | +1.5289 | schematic | met on the schematic |
+| 16 DC inputs after a two-point endpoint fit, fixed-seed mismatch samples | at most 2 | LSB | 0.866 | tt sample 2 | +1.134 | schematic | met on the schematic |
+| effective loop gain of the residue amplifier with two iterations | at least 60 | dB | 98.76 | ff_hot | +38.76 | schematic | met on the schematic |
+| effective loop gain with two iterations, fixed-seed mismatch samples | at least 60 | dB | 105.3 | tt sample 3 | +45.3 | schematic | met on the schematic |
+| phase margin in the phiA feedback configuration | at least 55 | deg | 86.113 | ss_cold | +31.113 | schematic | met on the schematic |
+| phase margin in the phiB feedback configuration | at least 55 | deg | 69.374 | ss_cold | +14.374 | schematic | met on the schematic |
+| phase margin in the phiC feedback configuration | at least 55 | deg | 79.742 | ss_cold | +24.742 | schematic | met on the schematic |
+| phase margin of the common-mode feedback loop during phi2 | at least 45 | deg | 54.789 | ss_cold | +9.789 | schematic | met on the schematic |
 | bias reference within 5% of its final current after power-down release | at most 1 | us | 0.23856 | ss_hot | +0.76144 | schematic | met on the schematic |
-| code of a conversion started 2 us after power-down release, against the settled code of the same input | at most 2 | LSB | 1 | ss_hot | +1 | schematic | met on the schematic |
-| analog supply current in power-down with the clock stopped | at most 200 | nA | 57.812 | ff_hot | +142.188 | schematic | met on the schematic |
-| VDDA power at 250 kS/s over the 16 steady conversions | at most 2 | mW | 0.8732 | tt | +1.1268 | schematic | met on the schematic |
-| SNDR, -1 dBFS sine near Nyquist, from the model | at least 57 | dB | 58.35 | ss_hot | +1.35 | model | met on the schematic |
-| model against transistors, effective loop gain with two iterations | at most 3 | dB | 1.33 | ff_hot | +1.67 | model | met on the schematic |
-| INL from the model (stretch) | at most 0.5 | LSB | 0.3587 | ss_hot | +0.1413 | model | met on the schematic (stretch) |
-| input-referred noise, an estimate from .noise (stretch) | at most 250 | uV | 298.46 | ff_hot | -48.46 | schematic | missed on the schematic (stretch) |
+| code of a conversion started 2 us after power-down release, against the settled code of the same input | at most 2 | LSB | 1 | ss_cold | +1 | schematic | met on the schematic |
+| analog supply current in power-down with the clock stopped | at most 200 | nA | 60.122 | ff_hot | +139.878 | schematic | met on the schematic |
+| VDDA power at 250 kS/s over the 16 steady conversions | at most 2 | mW | 1.035 | tt | +0.965 | schematic | met on the schematic |
+| SNDR, -1 dBFS sine near Nyquist, from the model | at least 57 | dB | 59.6 | ss_hot | +2.6 | model | met on the schematic |
+| model against transistors, effective loop gain with two iterations | at most 3 | dB | 1.67 | ff_hot | +1.33 | model | met on the schematic |
+| INL from the model (stretch) | at most 0.5 | LSB | 0.2778 | ff_hot | +0.2222 | model | met on the schematic (stretch) |
+| input-referred noise, an estimate from .noise (stretch) | at most 250 | uV | 244.2 | ff_hot | +5.8 | schematic | met on the schematic (stretch) |
 | failures of the self-checking bench around the model | at most 0 |  | 0 | tt | 0 | RTL | met |
 | unknown outputs after reset in Icarus | at most 0 |  | 0 | tt | 0 | RTL | met |
 | routing and DRC violations after the stock OpenROAD flow | at most 0 |  | 0 | tt | 0 | flow | met |
@@ -136,9 +136,13 @@ The table gives every row with its worst value over the corners and samples that
 | hold slack at the slow corner with a 5% derate | at least 0 | ns | 0.6068 | tt | +0.6068 | flow | met |
 | setup slack at the fast corner with a 5% derate | at least 0 | ns | 4.203 | tt | +4.203 | flow | met |
 | hold slack at the fast corner with a 5% derate | at least 0 | ns | 0.1103 | tt | +0.1103 | flow | met |
-| effective loop gain at the sample against 5 ns earlier, worst of the six cases | at most 1 | dB | 2.447 | ss_cold | -1.447 | schematic | missed on the schematic |
-| output common-mode error after 8 us of idle frames, from a CMFB node left 0.5 V low | at most 20 | mV | 8.6782 | ff_hot | +11.3218 | schematic | met on the schematic |
-| effective loop gain against a run at ten times tighter tolerances | at most 0.5 | dB | 0.01815 | tt | +0.48185 | schematic | met on the schematic |
+| effective loop gain at the sample against 5 ns earlier, worst of the six cases | at most 1 | dB | 0.416 | ss_cold | +0.584 | schematic | met on the schematic |
+| known-answer sampling network against sqrt(2kT/0.6 pF), both sides, at the corner temperature | at most 2 | % | 0.06627 | tt | +1.93373 | schematic | met on the schematic |
+| held residue noise to 1 THz against 100 GHz | at most 1 | % | 0.134 | ff_hot | +0.866 | schematic | met on the schematic |
+| output common-mode error after 8 us of idle frames, from a CMFB node left 0.5 V low | at most 20 | mV | 10.311 | ff_hot | +9.689 | schematic | met on the schematic |
+| effective loop gain against a run at ten times tighter tolerances | at most 0.5 | dB | 0.004848 | tt | +0.495152 | schematic | met on the schematic |
+| phiA settled to 1 mV after the opposite 0.5 V residue, worst of both signs | at most 125 | ns | 68.21 | ss_cold | +56.79 | schematic | met on the schematic |
+| phiA settled to 1 mV after the opposite 0.5 V residue, fixed-seed mismatch samples | at most 125 | ns | 78.41 | ss_cold sample 9 | +46.59 | schematic | met on the schematic |
 
 ### Power at tt
 
@@ -146,11 +150,11 @@ Average power and current that each source delivers over the 16 steady conversio
 
 | Source | Power (mW) | Current (uA) |
 |---|---|---|
-| VDDA | 0.8553 | 475.2 |
+| VDDA | 1.018 | 565.6 |
 | VREFP | 0.0119 | 9.9 |
 | VREFN | -0.005953 | -9.9 |
-| VCM | -1.092e-05 | 0.0 |
-| All, by magnitude | 0.8732 |  |
+| VCM | -1.073e-05 | 0.0 |
+| All, by magnitude | 1.035 |  |
 
 ### Loop gain after each iteration
 
@@ -159,11 +163,11 @@ The residue testbench takes the loop gain of the residue amplifier from the summ
 | Corner | After phiA, TA (dB) | One iteration, T1 (dB) | Two iterations, Teff (dB) |
 |---|---|---|---|
 | published design | 30 | 54 | 81 |
-| tt | 54.9 | 86.2 | 114.7 |
-| ss_cold | 56.8 | 88.9 | 118.5 |
-| ss_hot | 54.0 | 86.0 | 114.9 |
-| ff_hot | 52.1 | 82.1 | 105.8 |
-| ff_cold | 55.4 | 85.1 | 111.3 |
+| tt | 56.8 | 82.1 | 106.1 |
+| ss_cold | 59.1 | 84.5 | 108.1 |
+| ss_hot | 55.6 | 81.0 | 105.6 |
+| ff_hot | 53.2 | 77.2 | 98.8 |
+| ff_cold | 57.4 | 81.7 | 104.2 |
 
 ![Loop gain after 0, 1 and 2 iterations at each corner](plots/loop_gain_iterations.png)
 
@@ -173,25 +177,40 @@ The loop testbench holds the switches in each sub-phase's configuration inside t
 
 | Corner | phiA (deg) | phiB (deg) | phiC (deg) | Common mode (deg) |
 |---|---|---|---|---|
-| tt | 77.2 | 71.3 | 81.3 | 58.1 |
-| ss_cold | 74.8 | 67.3 | 78.8 | 53.7 |
-| ss_hot | 77.9 | 70.6 | 81.8 | 56.2 |
-| ff_hot | 78.5 | 72.9 | 83.1 | 59.2 |
-| ff_cold | 75.7 | 70.8 | 80.5 | 58.2 |
+| tt | 87.7 | 73.2 | 82.2 | 58.5 |
+| ss_cold | 86.1 | 69.4 | 79.7 | 54.8 |
+| ss_hot | 88.0 | 72.5 | 82.6 | 56.8 |
+| ff_hot | 88.1 | 75.0 | 84.1 | 59.7 |
+| ff_cold | 86.8 | 72.9 | 81.5 | 59.0 |
 
 ![Phase margin of each sub-phase and of the common-mode loop at each corner](plots/phase_margins.png)
 
+### Settling of the worst step
+
+The slew testbench amplifies a 0.5 V residue as +v, -v and +v after the wake, so the second and third amplifications each start while the next stage still holds the opposite residue. At ss_cold the input pair is overdriven in this step, MA of the side whose output rises cuts off, and that output slews on the current of its PMOS output load less those of MB and MC. The settling time runs from the start of phiA (187.5 ns) until vO stays within 1 mV of its value at the end of phiA. The overshoot is the largest excursion of vO past that value in the direction of the step. Both are the worse of the two amplifications, and the mismatch samples are given as a range.
+
+| Run | phiA settled to 1 mV (ns) | Overshoot (mV) |
+|---|---|---|
+| tt | 26.4 | 0.6 |
+| ss_cold | 68.2 | 38.5 |
+| ss_hot | 45.7 | 0.0 |
+| ff_hot | 29.8 | 0.0 |
+| ff_cold | 36.0 | 26.5 |
+| ss_cold, 10 mismatch samples | 59.4 to 78.4 | 19.8 to 81.3 |
+
 ### Noise estimate
 
-These figures are an estimate from .noise, because ngspice has no periodic noise analysis. The op-amp and the switch resistances of its phi2 network are taken in the phiC configuration and integrated on the next stage's sampling capacitors. The stage's own sampled kT/C comes from 0.6 pF a side. The noise sampled by the next stage is referred to the input by the stage gain of 2 and added in power to the kT/C.
+These figures are an estimate from .noise, because ngspice has no periodic noise analysis. The noise testbench holds the stage at the end of phiC, and the next stage's op-amp, in its own phi1, loads the next summing nodes. The next stage samples on its bottom plates, so what it keeps when its phi1e opens is the charge on CS and CF. The bench integrates that charge over CS + CF, which is the summing node less the mean of the two bottom plates (p less n), from 1 kHz. This held residue noise includes the kT/C of the next stage's sample. A sampling network of the same topology in the same run, driven from a noiseless source, gives the first sample's kT/C, sqrt(2kT/0.6 pF) at the corner's temperature. The rows of the results table for this known answer and for the upper bound of the integration check the bench itself.
 
-| Corner | Input-referred (uV rms) | kT/C (uV rms) | Op-amp and switches, input-referred (uV rms) |
-|---|---|---|---|
-| tt | 269 | 117 | 242 |
-| ss_cold | 237 | 103 | 213 |
-| ss_hot | 286 | 128 | 256 |
-| ff_hot | 298 | 128 | 270 |
-| ff_cold | 242 | 103 | 218 |
+Every residue adds the held noise once more, and residue k reaches the input divided by 2^k. White noise is independent from residue to residue, so its power is scaled by 1/4 + 1/16 + ... + 1/4^8 (0.333) over the eight residues. Flicker noise of one op-amp is coherent within one 4 us conversion, and stage 1's op-amp makes r1, r3, r5 and r7 while stage 2's makes r2, r4, r6 and r8. Flicker therefore adds in amplitude within a stage and in power between the two, and its power is scaled by (1/2 + 1/8 + 1/32 + 1/128)^2 + (1/4 + 1/16 + 1/64 + 1/256)^2 (0.551). The input-referred figure is the root sum of squares of the first sample's kT/C and both referred parts.
+
+| Corner | Input-referred (uV rms) | First sample's kT/C (uV rms) | Held residue noise (uV rms) | Flicker part of it (uV rms) |
+|---|---|---|---|---|
+| tt | 221.2 | 117.5 | 307.9 | 127.5 |
+| ss_cold | 196.6 | 103.5 | 269.5 | 131.2 |
+| ss_hot | 227.1 | 128.3 | 308.1 | 126.2 |
+| ff_hot | 244.2 | 128.3 | 347.4 | 116.4 |
+| ff_cold | 209.3 | 103.5 | 298.4 | 125.4 |
 
 ### Offset and gain error
 
@@ -199,14 +218,14 @@ Untrimmed offset and gain error come from the line through the codes of the lowe
 
 | Run | Offset (LSB) | Gain error (LSB) | Gain error (% FS) | Codes unlike an ideal quantiser's |
 |---|---|---|---|---|
-| tt | 0.00 | +1.27 | +0.124 | 2 |
+| tt | 0.00 | +1.26 | +0.123 | 2 |
 | ss_cold | 0.00 | +1.26 | +0.123 | 2 |
 | ss_hot | 0.00 | +1.26 | +0.123 | 2 |
 | ff_hot | 0.00 | +1.26 | +0.123 | 2 |
 | ff_cold | 0.00 | +1.26 | +0.123 | 2 |
-| tt sample 1 | +2.49 | +0.21 | +0.020 | 16 |
-| tt sample 2 | +0.50 | +0.21 | +0.021 | 13 |
-| tt sample 3 | -6.50 | +0.21 | +0.020 | 16 |
+| tt sample 1 | +9.49 | +0.21 | +0.020 | 16 |
+| tt sample 2 | -6.50 | +0.21 | +0.020 | 16 |
+| tt sample 3 | -0.50 | +0.20 | +0.020 | 2 |
 
 ### Plots
 
@@ -228,7 +247,7 @@ The design carries the technique of "Iterative Gain Enhancement in an Algorithmi
 | Resolution and rate | 14.9 bits at 3.57 MS/s, a 25 MHz stage clock and 7 stage cycles a conversion (section IV) | 10 bits at 250 kS/s, a 40 MHz clock and 160 cycles a conversion, nine residues | The readout channel needs 10 bits at 250 kS/s. The slower rate leaves each sub-phase time to settle at the slow corner. |
 | Reference and full scale | 2.5 V reference scaled 14% above the output range, input range +-2.35 V, about 6% of the codes never reached (section III-C) | Vref = VREFP - VREFN = 0.6 V, full scale +-Vref, every code from 1 to 1023 reachable | At 10 bits the 0.6 dB of SNR that reference scaling buys is not needed, and every code stays reachable. |
 | Capacitors | 0.5 pF each, four 125 fF MIM units in common centroid, shared and scaled between the two stages so that all four sample the input (sections III-B, IV) | CS = CF = 0.3 pF cap_mim_m3_1 a side in each stage, no sharing | Sharing and scaling lower the op-amp load for a given kT/C. At 10 bits the kT/C of 0.6 pF a side is already a tenth of an LSB (noise estimate above), so each stage keeps its own capacitors. |
-| Op-amp | Two stages, second stage three parallel common-source devices MA, MB, MC, VB3 from a replica of the first stage, triode MR with CM for compensation (section II-C) | PMOS input pair with NMOS loads, LVT NMOS MA, MB, MC of 7.4/0.5 um at 25 uA each, VB3 from a replica branch into one unit of MA, MIM hold capacitors of 58 fF on the gates of MA and 200 fF on those of MB, 0.69 pF Miller capacitors with a 6.0 kOhm res_high_po nulling resistor, vX reset in phiR and in the gaps between sub-phases, outputs shorted in phi1 | With the summing nodes at VCMI = 0.2 V the PMOS pair keeps its tail in saturation at 1.62 V and -40 C (Design review, case R3). LVT devices keep vX low enough for NMOS interstage switches there. VB3 and the first-stage common mode follow MA's current density (case R1). The triode MR spread 4.3 to 1 over the corners (case F2). Without the reset in the gaps the Miller capacitors let vX run off while no second-stage device is on it (case E3), and MB's larger capacitor keeps the charge of its switch from setting the error after phiC (case E4). |
+| Op-amp | Two stages, second stage three parallel common-source devices MA, MB, MC, VB3 from a replica of the first stage, triode MR with CM for compensation (section II-C) | PMOS input pair with NMOS loads of 0.8/1.4 um at gm/ID 5, PMOS output loads of 145/1 um (10 x IBIAS, 100 uA a side at tt), LVT NMOS MA, MB, MC of 7.4/0.5 um with MB and MC standing at 25 uA each, VB3 from a 10 uA replica branch into two units of MA, one in each drawn half, MIM hold capacitors of 58 fF on the gates of MA and 200 fF on those of MB, 0.69 pF Miller capacitors with a 6.0 kOhm res_high_po nulling resistor, vX reset in phiR and in the gaps between sub-phases, outputs shorted in phi1 | With the summing nodes at VCMI = 0.2 V the PMOS pair keeps its tail in saturation at 1.62 V and -40 C (Design review, case R3). LVT devices keep vX low enough for NMOS interstage switches there. VB3 and the first-stage common mode follow MA's current density (case R1). The triode MR spread 4.3 to 1 over the corners (case F2). Without the reset in the gaps the Miller capacitors let vX run off while no second-stage device is on it (case E3), and MB's larger capacitor keeps the charge of its switch from setting the error after phiC (case E4). When MA cuts off in the worst step, a rising output slews on what MB and MC leave of its output load's current (settling of the worst step above). The first-stage loads keep the gate area of the former 1.12/1 um loads at gm/ID 7, so the ncm pole of the common-mode loop stays where it was, and have half their flicker. |
 | Common-mode loop | Not shown (section II-C) | Switched-capacitor CMFB sensing the outputs, refreshed to VCM in phi1 and connected in phi2, driving the first-stage NMOS load gates through an inverting PMOS stage. MA stays on vX through phi1, so the loop never opens | Without it a 1% tail-to-load imbalance moves the first-stage common mode by 50 to 200 mV (Design review, case R1). Driving the load gates straight from the sense node closes a positive loop (case C4). |
 | Comparator | 1.5-bit sub-converter with digital redundancy, circuit not described (section III) | Two StrongARM comparators a stage with input and reference pairs of equal width and an SR latch, thresholds +-Vref/4 from the ladder taps | With equal pairs the threshold equals the difference of the taps by symmetry. A quarter-width reference pair moved its threshold to 0.20 to 0.29 V at ss_cold, against the 0.30 V edge of the redundancy (Design review, case R10). |
 | Reference ladder | Not described | Eight res_high_po units across VREFP and VREFN (10 uA), taps at VCM +- Vref/8 decoupled by 1 pF, switched off in power-down at both ends | The equal-pair comparators take their thresholds as voltages. Switching the ladder off keeps the references' power-down current small. |
