@@ -215,7 +215,7 @@ The model testbench (bench ``model`` of signoff/whiga.toml, ``python3 -m whiga.m
    * - Deck
      - Parameters
    * - bench/model_blocks.sp
-     - the loop testbench's transient and ac runs, then the noise testbench's .noise runs at the phiC point that they leave held, in one run: ta_db, tb_db, tc_db and ugf_a_hz, ugf_b_hz, ugf_c_hz from the ac runs in each sub-phase's configuration; hold_a and hold_b from MB's and MC's gate drives at the ends of phiB and phiC in the transient; opamp_noise_v, the sampled output noise at the next stage's capacitors less that stage's own kT/C, which the model adds when it samples
+     - the loop testbench's transient and ac runs with the next stage's op-amp in its phi1 on the next summing nodes, then the noise testbench's .noise runs at the phiC point that they leave held, in one run: ta_db, tb_db, tc_db and ugf_a_hz, ugf_b_hz, ugf_c_hz from the ac runs in each sub-phase's configuration; hold_a and hold_b from MB's and MC's gate drives at the ends of phiB and phiC in the transient; opamp_noise_v, the noise of the charge that the next stage holds (the noise testbench's held figure) less that stage's own kT/C in power, which the model adds when it samples
    * - bench/comparator.sp
      - s1_vth_hi, s1_vth_lo, s2_vth_hi, s2_vth_lo, the thresholds of a comparator pair against the ladder, from decisions 2.5 mV apart
    * - bench/stage_caps.sp
