@@ -2,11 +2,11 @@
 
 import json
 import math
-import os
 import re
 import sys
 from pathlib import Path
 
+import whiga.post
 from whiga import MeasurementError
 
 RUN = Path("sky130hd") / "whiga_ctrl" / "base"
@@ -118,20 +118,7 @@ def analyse(folder):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("whiga.flow: no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        figures = analyse(folder)
-    except MeasurementError as error:
-        print(f"whiga.flow: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
-    return 0
-
+    return whiga.post.run("whiga.flow", lambda folder: (analyse(folder), []), argv)
 
 if __name__ == "__main__":
     sys.exit(main())

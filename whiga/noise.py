@@ -1,11 +1,11 @@
 """Held residue noise and input-referred noise from the noise testbench."""
 
 import math
-import os
 import re
 import sys
 from pathlib import Path
 
+import whiga.post
 from whiga import MeasurementError
 
 BOLTZMANN = 1.380649e-23
@@ -198,23 +198,15 @@ def analyse(folder):
     return figures, shares[::-1]
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("whiga.noise: no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        figures, shares = analyse(folder)
-    except MeasurementError as error:
-        print(f"whiga.noise: {error}", file=sys.stderr)
-        return 1
-    for share, flicker, device in shares[:15]:
-        print(f"contribution {device}: {share * 100:.2f}% of the held power, {flicker * 100:.2f}% as flicker")
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
-    return 0
+def report(folder):
+    figures, shares = analyse(folder)
+    lines = [f"contribution {device}: {share * 100:.2f}% of the held power, {flicker * 100:.2f}% as flicker"
+             for share, flicker, device in shares[:15]]
+    return figures, lines
 
+
+def main(argv=None):
+    return whiga.post.run("whiga.noise", report, argv)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -6,6 +6,7 @@ import sys
 
 import numpy as np
 
+import whiga.post
 from whiga import MeasurementError
 from whiga.edges import value_at
 from whiga.residue import amplification_samples, phia_settling
@@ -66,24 +67,16 @@ def analyse(folder):
     return figures(read_wrdata(os.path.join(folder, "slew.txt"), COLUMNS))
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("whiga.slew: no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        results, rows = analyse(folder)
-    except MeasurementError as error:
-        print(f"whiga.slew: {error}", file=sys.stderr)
-        return 1
-    for position, settle, overshoot, gate in rows:
-        print(f"amplification {position + 1} ({SIGNS[position] * STEP_V:+.1f} V): settles in {settle:.4g} ns, "
-              f"overshoot {overshoot:.4g} mV, MA gate {gate:.4g} mV against VB3")
-    for name, value in results.items():
-        print(f"{name} = {value:.4g}")
-    return 0
+def report(folder):
+    results, rows = analyse(folder)
+    lines = [f"amplification {position + 1} ({SIGNS[position] * STEP_V:+.1f} V): settles in {settle:.4g} ns, "
+             f"overshoot {overshoot:.4g} mV, MA gate {gate:.4g} mV against VB3"
+             for position, settle, overshoot, gate in rows]
+    return results, lines
 
+
+def main(argv=None):
+    return whiga.post.run("whiga.slew", report, argv)
 
 if __name__ == "__main__":
     sys.exit(main())

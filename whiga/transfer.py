@@ -5,6 +5,7 @@ import sys
 
 import numpy as np
 
+import whiga.post
 from whiga import MeasurementError
 from whiga.convert import COLUMNS, CONVERSIONS, conversions
 from whiga.linearity import endpoint_fit, ideal_codes
@@ -55,20 +56,7 @@ def analyse(path):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("whiga.transfer: no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        figures = analyse(os.path.join(folder, "convert.txt"))
-    except MeasurementError as error:
-        print(f"whiga.transfer: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
-    return 0
-
+    return whiga.post.run("whiga.transfer", lambda folder: (analyse(os.path.join(folder, "convert.txt")), []), argv)
 
 if __name__ == "__main__":
     sys.exit(main())
