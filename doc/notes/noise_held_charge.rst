@@ -46,7 +46,8 @@ figure must move by less than 1% when the upper bound rises from 100 GHz to
 1 THz (project row noise_bound). The model takes the op-amp's share as the
 held figure less the kT/C in power.
 
-On the landed core the new testbench gives 216.6 to 263.5 uV at the input
+On the core of commit 79e30a1, run with the testbench of commit 9839362 on a
+copy of the tree, the new testbench gives 216.6 to 263.5 uV at the input
 (ff_hot the worst), against 236.7 to 298.5 uV from the bottom plate. The
 first-stage loads then give 36% of the held power at ff_hot, half of it
 flicker, and that flicker counts 0.55 times at the input.
@@ -54,8 +55,11 @@ flicker, and that flicker counts 0.55 times at the input.
 Attempts on the stretch row
 ---------------------------
 
-Both attempts were run on the drawn and extracted core with
-`signoff sim signoff/whiga.toml noise loop` at the five corners.
+Both attempts were run on 2026-12-22 on copies of the tree with the
+testbench of commit 9839362, drawn and extracted, with `signoff sim
+signoff/whiga.toml noise loop` at the five corners. Attempt 2 is the core of
+commit 449b75f, and its figures are those of that commit's clean-clone CI
+run.
 
 .. list-table::
    :header-rows: 1
@@ -72,3 +76,15 @@ Loads of four times the gate area at gm/ID 7 (2.24/2) would have cut the
 flicker further, but they quadruple the ncm node's capacitance. That was
 the first re-spin attempt, which took the common-mode margin at ss_cold to
 45.4 deg (doc/notes/opamp_respin.rst), so it was not tried again.
+
+Charge on the next op-amp's input
+---------------------------------
+
+The held figure is the charge on CS and CF. The charge that the next stage
+holds also includes its op-amp's input capacitance Cp times the summing-node
+voltage, which the figure leaves out, because Cp is a bias-dependent gate
+capacitance and not a fixed element. Two runs on a copy of the tree of
+commit e888b8c at ff_hot bound it: with the summing node weighted 1.1 and 1.2
+instead of 1 (Cp of 60 and 120 fF a side against 600 fF) the held figure is
+348.4 and 351.4 uV against 347.4 uV, and the input-referred figure 244.7 and
+246.1 uV against 244.2 uV. The summing node alone reads 261.2 uV there.

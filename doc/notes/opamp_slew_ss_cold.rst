@@ -108,8 +108,13 @@ The larger output load raises MA's current in phiA from 30 to 50 uA, so
 its output pole rises and every loop margin grew at ss_cold on the
 extracted core (phiA 86.1, phiB 69.5, phiC 79.8 deg, common mode 57.8 deg
 against 74.8, 67.3, 78.8 and 53.7 deg, before the quieter loads). Its
-higher output conductance lowers TB and TC by about 1.8 dB. Teff at the
-sample at ss_cold moves by 0.29 dB against 5 ns earlier, which meets the
-teff_drift row that the tail of the earlier core missed. Two more
+higher output conductance lowers TB and TC by about 1.8 dB. On that sizing
+alone Teff at the sample at ss_cold moved by 0.29 dB against 5 ns earlier.
+On the final core (CI run of 449b75f) it moves by 0.42 dB, which meets the
+teff_drift row that the tail of the earlier core missed. The summing node
+there is still moving: it changes by 15 to 18 nV in the last 5 ns before the
+sample, about 4% of the 320 to 520 nV it holds at the sample, in every one of
+the nine amplifications of the residue testbench (read from that run's
+waveforms). Two more
 output-load fingers a side grew the drawn core from 7142 to 8035 um^2
 (7985 um^2 with the quieter loads), and power at tt rises by about 0.16 mW.
