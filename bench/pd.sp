@@ -73,7 +73,10 @@ xbias vdd_bias 0 pd_a ib1 ib2 vcmi whiga_bias
 set num_threads=1
 tran 1n 3u
 
-* averages over the last microsecond, after the power-down state has settled
+* average from 2 to 3 us. The blocks start from operation, because pd_a is low
+* in the operating point and rises a few nanoseconds into the run, so charge
+* they held still decays through leakage in this window and the settled current
+* is lower.
 let from = 2u
 let to = 3u
 meas tran i_vdda avg i(vvdda) from=$&from to=$&to

@@ -317,3 +317,8 @@ The landed commit 79e30a1 was read with the noise testbench rerun with per-devic
      - medium
      - The held quantity takes the mean of both plates, as in H1.
      - noise at every corner (project row noise_known_answer)
+   * - E6
+     - The power-down figure is read 2 to 3 us after power-down, while held charge still decays, and was given as if settled.
+     - low
+     - The pd testbench's comment, the datasheet and the README say so.
+     - tests/test_datasheet.py

@@ -1,6 +1,7 @@
 import hashlib
 import json
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -210,6 +211,19 @@ def test_settling_of_the_worst_step(written):
     assert "| tt | 26.4 | 0.6 |" in slew
     assert "| ss_cold | 68.2 | 38.5 |" in slew
     assert "| ss_cold, 3 mismatch samples | 59.4 to 78.4 | 19.8 to 41.1 |" in slew
+
+
+def test_power_down_window_is_the_testbench_window(written):
+    _, text = written
+    deck = (REPOSITORY / "bench/pd.sp").read_text()
+    window = tuple(int(re.search(rf"^let {name} = (\d+)u$", deck, re.M).group(1))
+                   for name in ("from", "to"))
+    assert window == datasheet.PD_WINDOW_US
+    power_down = section(text, "Power-down and wake-up")
+    assert "| All | 54.8 |" in power_down
+    assert "averages from 2 to 3 us after the analog blocks power down from operation" in power_down
+    results = text[text.index("## Results\n"):text.index("### Power at")]
+    assert "above the settled current" in results
 
 
 def test_offset_of_each_convert_run(written):

@@ -41,6 +41,9 @@ PD_SHARES = ["idd_na", "vdda_na", "references_na", "inputs_na"]
 # the convert testbench's reference sources, in V
 REFERENCE_V = {"vrefp": 1.2, "vrefn": 0.6, "vcm": 0.9}
 
+# the pd testbench's averaging window, in us after the blocks power down
+PD_WINDOW_US = (2, 3)
+
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 BENCH_SOURCE = {"model": "model", "logic": "RTL", "flow": "flow"}
@@ -636,6 +639,9 @@ def render(config, rows, figures, origin, plots, relative):
         ("VINP and VINN", f"{pd['inputs_na']:.1f}"),
         ("All", f"{pd['idd_na']:.1f}"),
     ]) + "\n")
+    add(f"The figures are averages from {PD_WINDOW_US[0]} to {PD_WINDOW_US[1]} us after the "
+        "analog blocks power down from operation. Charge held in the blocks still decays "
+        "through leakage in that window, so the settled current is lower.\n")
     add("After pd falls it passes a two-flop synchroniser, and pd_a falls on the second rising "
         "clock edge. The bias reference restarts, and for 76 cycles both stages refresh their "
         "common-mode feedback every two cycles (phi1, then phi2 with DACZ, with PHIA held high). "
@@ -666,6 +672,8 @@ def render(config, rows, figures, origin, plots, relative):
                            row["margin"], row["source"], row["status"]))
     add(markdown_table(["Row", "Limit", "Unit", "Worst", "At", "Margin", "Source", "Status"],
               spec_table) + "\n")
+    add("The power-down figure is read while charge held in the blocks still decays, so it is "
+        "above the settled current (Power-down and wake-up, above).\n")
 
     power = figures["power"]
     add(f"### Power at {power['corner']}\n")

@@ -52,6 +52,8 @@ The transistor figures below are from ngspice at the corners of the specificatio
 
 The power row's text is that of the locked limits. Its figure is the power delivered by VDDA, VREFP, VREFN and VCM together. At tt VDDA delivers 1.018 mW, VREFP 0.012 mW, VREFN -0.006 mW (it sinks current, and counts by magnitude) and VCM under 0.1 uW.
 
+The power-down figure is the average from 2 to 3 us after the analog blocks power down from operation. Charge held in the blocks still decays through leakage in that window, so the settled current is lower.
+
 The noise row is a stretch row and an estimate from .noise, because ngspice has no periodic noise analysis. The noise testbench holds the stage at the end of phiC, with the next stage's op-amp in its own phi1 on the next summing nodes, and integrates the charge that the next stage holds when its phi1e opens, over CS + CF: the summing node less the mean of both bottom plates, p less n (doc/measurements.rst, doc/notes/noise_held_charge.rst). Every residue adds this held noise again, divided by 2 for each stage it passes, so white noise refers to the input as S^2/3. Flicker from one op-amp is coherent within the residues it makes in one conversion, which gives it a factor of 0.55. The first sample adds its kT/C (117.5 uV at tt), which a known-answer sampling network in the same run gives within 0.07% of sqrt(2kT/0.6 pF). At ff_hot the held noise is 347.4 uV, 116.4 uV of it flicker, and the input-referred figure 244.2 uV. Of the held power there the first-stage loads give 24.0% (10.5% flicker), the input pair 21.6%, MA, MB and MC 25.5% (10.5, 7.5 and 7.4%), the PMOS output loads 12.0%, the nulling resistors 7.0% and the next stage's top-plate switch on each side 2.9%, from the per-device listing of the same CI run. An earlier bench integrated a bottom plate instead, which carries switch noise that is never held (doc/notes/noise_held_charge.rst).
 
 The model's SNDR is 59.60 dB at ss_hot and 59.88 dB at ss_cold (59.17 to 59.65 dB at the other corners), for a -1 dBFS sine of 4096 samples at 124.45 kHz. It is set by noise: with both noise sources off the tt parameters give 61.0 dB, the figure of an ideal 10-bit quantiser, and the op-amp noise that the model takes from the noise testbench's held figure less the kT/C (248.8 to 322.8 uV at the next stage's capacitors) is the largest part. The INL from a ramp of 18576 conversions is 0.22 to 0.28 LSB, the scatter of an 18-hit histogram under that noise. The model's Teff is within 1.67 dB of the 0.4 V pair's on the transistors at every corner (0.53 dB at tt, 0.31 dB at ss_cold, 0.89 dB at ss_hot, 1.67 dB at ff_hot, 1.01 dB at ff_cold; doc/notes/model_agreement.rst). The planted fault mdac_cf_one_size_off, both feedback capacitors drawn 1 um narrow, gives a stage gain of 2.088 in the model testbench and an SNDR of 38.7 dB at both slow corners.
