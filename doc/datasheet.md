@@ -4,7 +4,7 @@
 
 WHIGA is a fully differential 10-bit, 250 kS/s algorithmic ADC for SKY130 with 1.8 V devices, made for the readout channel of a duty-cycled sensor chip. It is powered down between bursts and converts correctly from 2 us after power-down release. Two identical stages pass the residue back and forth. Each has a 1.5-bit sub-converter and a residue amplifier with iterative gain enhancement as in "Iterative Gain Enhancement in an Algorithmic ADC" (section II). The second stage of its op-amp is three matched common-source devices MA, MB and MC, held in turn on the sub-phases phiA, phiB and phiC of the amplifying phase, and each later sub-phase corrects the error that the earlier ones left. There is no trim.
 
-The figures come from `signoff run signoff/whiga.toml`, whose report is dated 2026-12-22 03:45 UTC and gives the verdict PASS. The run was read in the work tree at commit 449b75f, without uncommitted changes. The 41 source files that the run hashed match the tree.
+The figures come from `signoff run signoff/whiga.toml`, whose report is dated 2026-12-22 19:10 UTC and gives the verdict PASS. The run was read in the work tree at commit 6cfa636, without uncommitted changes. The 41 source files that the run hashed match the tree.
 
 ## Characteristics
 
@@ -94,6 +94,8 @@ pd is asynchronous. pd = 1 resets the controller without the clock (pd_a = 1, ev
 | VINP and VINN | 10.3 |
 | All | 60.1 |
 
+The figures are averages from 2 to 3 us after the analog blocks power down from operation. Charge held in the blocks still decays through leakage in that window, so the settled current is lower.
+
 After pd falls it passes a two-flop synchroniser, and pd_a falls on the second rising clock edge. The bias reference restarts, and for 76 cycles both stages refresh their common-mode feedback every two cycles (phi1, then phi2 with DACZ, with PHIA held high). ready rises on the 78th rising clock edge after pd falls, 1925 to 1950 ns after it, and the first frame starts there. A start that comes earlier waits for ready, so the earliest conversion starts on ready. After ready the frames run continuously, conversion or not, so both stages keep refreshing their common-mode feedback.
 
 ## Results
@@ -143,6 +145,8 @@ The table gives every row with its worst value over the corners and samples that
 | effective loop gain against a run at ten times tighter tolerances | at most 0.5 | dB | 0.004848 | tt | +0.495152 | schematic | met on the schematic |
 | phiA settled to 1 mV after the opposite 0.5 V residue, worst of both signs | at most 125 | ns | 68.21 | ss_cold | +56.79 | schematic | met on the schematic |
 | phiA settled to 1 mV after the opposite 0.5 V residue, fixed-seed mismatch samples | at most 125 | ns | 78.41 | ss_cold sample 9 | +46.59 | schematic | met on the schematic |
+
+The power-down figure is read while charge held in the blocks still decays, so it is above the settled current (Power-down and wake-up, above).
 
 ### Power at tt
 
